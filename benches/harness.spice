@@ -1,0 +1,30 @@
+* Supplies, the macro and the host loads of every whole-macro bench.
+.include spice/hulotp.spice
+.include build/seq/otp_seq.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+vdd vdd_s 0 {vdd}
+rdd vdd_s VDD 0.5
+vppe vppe_s 0 {vppe}
+rppe vppe_s VPPE 0.5
+
+* MACRO
+xdut VDD 0 VPPE CLK RSTB READ PGM A0 A1 A2 A3 A4
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 BUSY hulotp
+
+* HOST INPUT LOADS
+cdout0 DOUT0 0 10f
+cdout1 DOUT1 0 10f
+cdout2 DOUT2 0 10f
+cdout3 DOUT3 0 10f
+cdout4 DOUT4 0 10f
+cdout5 DOUT5 0 10f
+cdout6 DOUT6 0 10f
+cdout7 DOUT7 0 10f
+cbusy BUSY 0 10f
+
+* KLU is twice as fast as the default solver here. The shunt of 1 TOhm on every node
+* removes the singular matrices that KLU meets at nodes that float in idle.
+.option klu rshunt=1e12

@@ -1,0 +1,109 @@
+from pathlib import Path
+
+import numpy
+import pytest
+
+import pattern
+import rawfile
+import stim
+import wr
+
+CASES = Path(__file__).resolve().parent / "cases"
+PATTERN = CASES / "wr_blow.pat"
+NS = 1e-9
+
+
+def pulse(start, width, height, ramp=0.1 * NS):
+    return [(start * NS - ramp, 0.0), (start * NS, height), ((start + width) * NS, height),
+            ((start + width) * NS + ramp, 0.0)]
+
+
+# Line pulses of each column and the cell that sees them with its node held at 0 V.
+# Every other node of the column follows the line at half its level.
+LINES = {
+    (3, 2): {"A": pulse(5, 2, 3.05)},                            # held 2 ns, blows
+    (3, 5): {"B": pulse(5, 5, 2.95) + pulse(20, 0.5, 3.05)},     # held too low or too short
+    (12, 0): {"G": pulse(5, 10, 2.95)},                          # held 10 ns just under 3.0 V
+    (4, 1): {"B": pulse(5, 3, 3.2)},                             # cell already blown on SLG
+    (7, 6): {"G": pulse(5, 2, 3.1), "A": pulse(5, 2, 3.1)},      # two fuses of one cell
+    (9, 7): {"B": pulse(5, 5, 3.3)},                             # the fuse that is already blown
+    (10, 3): {"G": pulse(5, 2, -3.05)},                          # reversed, blows
+}
+
+
+def run_vectors(lines=LINES):
+    time = numpy.unique([t for waves in lines.values() for wave in waves.values() for t, _ in wave] + [0, 40 * NS])
+    vectors = {"time": time}
+    for column in range(8):
+        for fuse in "GBA":
+            vectors["v(xdut.sl%s%d)" % (fuse.lower(), column)] = numpy.zeros_like(time)
+        for row in range(16):
+            vectors["v(xdut.xcol%d.xr%d.node)" % (column, row)] = numpy.zeros_like(time)
+    for (row, column), waves in lines.items():
+        for fuse, wave in waves.items():
+            t, v = zip(*([(0.0, 0.0)] + wave + [(40 * NS, 0.0)]))
+            level = numpy.interp(time, t, v)
+            vectors["v(xdut.sl%s%d)" % (fuse.lower(), column)] = level
+            for other in range(16):
+                if other != row:
+                    vectors["v(xdut.xcol%d.xr%d.node)" % (column, other)] = level / 2
+    return vectors
+
+
+# BLOW RULE
+
+def test_held_stress_blows_and_short_or_low_stress_does_not(tmp_path, write_raw):
+    fuses = pattern.read_pattern(PATTERN)
+    path = tmp_path / "program.raw"
+    write_raw(path, run_vectors())
+    after, doubled = wr.blown_after(fuses, rawfile.read(path))
+    changed = {(row, column): after[row][column] for row in range(16) for column in range(8)
+               if after[row][column] != fuses[row][column]}
+    assert changed == {(3, 2): "10", (10, 3): "00"}
+    assert doubled == [(4, 1), (7, 6)]
+    assert fuses[3][2] == "11"
+
+
+@pytest.mark.parametrize("fuse, code", [("G", "00"), ("B", "01"), ("A", "10")])
+def test_each_line_blows_its_own_type(fuse, code):
+    fuses = [["11"] * 8 for _ in range(16)]
+    after, doubled = wr.blown_after(fuses, run_vectors({(14, 4): {fuse: pulse(5, 2, 3.05)}}))
+    assert after[14][4] == code and doubled == []
+    assert sum(row.count("11") for row in after) == 127
+
+
+def test_threshold_and_hold_are_arguments():
+    fuses = [["11"] * 8 for _ in range(16)]
+    vectors = run_vectors({(2, 3): {"B": pulse(5, 2, 2.5)}})
+    assert wr.blown_after(fuses, vectors)[0][2][3] == "11"
+    assert wr.blown_after(fuses, vectors, volts=2.4)[0][2][3] == "01"
+    assert wr.blown_after(fuses, vectors, volts=2.4, hold=3 * NS)[0][2][3] == "11"
+
+
+def test_missing_vector_fails():
+    vectors = run_vectors()
+    del vectors["v(xdut.slb4)"]
+    with pytest.raises(wr.WriteReadError, match="slb4"):
+        wr.blown_after(pattern.read_pattern(PATTERN), vectors)
+
+
+# INTENDED PATTERN
+
+def test_intended_pattern_of_two_operations():
+    fuses = pattern.read_pattern(PATTERN)
+    programs = stim.schedule(CASES / "wr_intended.seq").programs
+    goal = wr.intended(fuses, programs)
+    assert goal[3] == ["00", "01", "10", "11", "00", "01", "10", "11"]
+    assert goal[12] == ["11", "10", "01", "00", "11", "10", "01", "00"]
+    assert [goal[row] for row in range(16) if row not in (3, 12)] == [
+        fuses[row] for row in range(16) if row not in (3, 12)]
+    assert [pattern.word(goal, address) for address in (6, 7, 24, 25)] == [0xaa, 0xcc, 0x55, 0x33]
+    assert fuses[3] == ["10", "00", "11", "01", "01", "11", "00", "11"]
+
+
+def test_main_needs_the_run_settings(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert wr.main(["--pattern", str(PATTERN), "--program", str(CASES / "wr_intended.seq"),
+                    "--read", str(CASES / "readcheck.seq")]) == 1
+    assert "is not set" in capsys.readouterr().err

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pattern  # noqa: E402
+import rawfile  # noqa: E402
+import readcheck  # noqa: E402
+import stim  # noqa: E402
+import waves  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BLOW_VOLTS = 3.0
+HOLD = 1e-9
+CODE = {'G': '00', 'B': '01', 'A': '10'}
+
+
+class WriteReadError(Exception):
+    pass
+
+
+def fuse_names(row, column):
+    """Raw-file names of a cell's node and of its three SLs."""
+    node = 'v(xdut.xcol%d.xr%d.node)' % (column, row)
+    return node, {fuse: 'v(xdut.sl%s%d)' % (fuse.lower(), column) for fuse in 'GBA'}
+
+
+def blown_after(fuses, vectors, volts=BLOW_VOLTS, hold=HOLD):
+    """The pattern after a run: each intact fuse that held at least volts for hold seconds is blown.
+    Returns the new pattern and the cells that would hold two blown fuses."""
+    time = vectors['time']
+    after = [list(row) for row in fuses]
+    doubled = []
+    for row in range(pattern.ROWS):
+        for column in range(pattern.COLUMNS):
+            node, lines = fuse_names(row, column)
+            missing = [name for name in [node] + list(lines.values()) if name not in vectors]
+            if missing:
+                raise WriteReadError('the run saved no %s' % ', '.join(missing))
+            already = pattern.BLOWN[fuses[row][column]]
+            stressed = [fuse for fuse in 'GBA' if fuse != already and
+                        waves.persistent_max(time, numpy.abs(vectors[lines[fuse]] - vectors[node]), hold) >= volts]
+            if not stressed:
+                continue
+            if already or len(stressed) > 1:
+                doubled.append((row, column))
+            else:
+                after[row][column] = CODE[stressed[0]]
+    return after, doubled
+
+
+def intended(fuses, programs):
+    """The pattern that the program operations ask for."""
+    after = [list(row) for row in fuses]
+    for _, row, data, _ in programs:
+        for column in range(pattern.COLUMNS):
+            after[row][column] = '%d%d' % (data >> (column + 8) & 1, data >> column & 1)
+    return after
+
+
+def harness():
+    with open(os.path.join(ROOT, 'benches', 'harness.spice')) as handle:
+        return handle.read().replace('$PDK_ROOT', os.environ['PDK_ROOT'])
+
+
+def simulate(workdir, name, header, netlist, array_text, sequence, control):
+    array_path = os.path.join(workdir, name + '_array.spice')
+    with open(array_path, 'w') as handle:
+        handle.write(array_text)
+    stimulus_path = os.path.join(workdir, name + '_stim.spice')
+    with open(stimulus_path, 'w') as handle:
+        handle.write(stim.schedule(sequence).spice())
+    deck = ['hulotp write and read, %s' % name,
+            '.include %s' % header, '.include %s' % netlist,
+            harness().replace('.include spice/', '.include %s/spice/' % ROOT)
+                     .replace('.include build/', '.include %s/build/' % ROOT),
+            '.include %s' % array_path, '.include %s' % stimulus_path,
+            '.tran 1n {tstop}', '.control'] + control + ['.endc', '.end']
+    deck_path = os.path.join(workdir, name + '.sp')
+    with open(deck_path, 'w') as handle:
+        handle.write('\n'.join(deck) + '\n')
+    run = subprocess.run(['ngspice', '-b', deck_path], cwd=workdir, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    with open(os.path.join(workdir, name + '.log'), 'w') as handle:
+        handle.write(log)
+    bad = [line for line in log.splitlines() if line.lower().lstrip().startswith(('error', 'fatal'))
+           or 'timestep too small' in line.lower()]
+    if run.returncode != 0 or bad:
+        raise WriteReadError('ngspice failed in %s: %s' % (name, (bad or ['exit %d' % run.returncode])[0]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description='program rows, blow the stressed fuses, read the words back')
+    parser.add_argument('--pattern', required=True, help='fuse pattern before programming')
+    parser.add_argument('--program', required=True, help='sequence of the program operations')
+    parser.add_argument('--read', required=True, help='sequence of the reads')
+    args = parser.parse_args(argv)
+    try:
+        workdir = os.environ['SIGNOFF_DIR']
+        header, netlist = os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST']
+        vdd = float(os.environ['SIGNOFF_VDD'])
+        os.environ['PDK_ROOT']
+    except KeyError as error:
+        print('wr: %s is not set' % error, file=sys.stderr)
+        return 1
+    try:
+        fuses = pattern.read_pattern(args.pattern)
+        programs = stim.schedule(args.program).programs
+        reads = stim.schedule(args.read).reads
+        if not programs or not reads:
+            raise WriteReadError('need program operations and reads')
+        with open(netlist) as handle:
+            column_netlist = handle.read()
+
+        saves = []
+        for row in range(pattern.ROWS):
+            for column in range(pattern.COLUMNS):
+                node, lines = fuse_names(row, column)
+                saves.append(node)
+                if row == 0:
+                    saves += list(lines.values())
+        simulate(workdir, 'program', header, netlist, pattern.generate(column_netlist, fuses, 'hulotp', '10k'),
+                 args.program, ['save ' + ' '.join(saves), 'run', 'write program.raw'])
+        after, doubled = blown_after(fuses, rawfile.read(os.path.join(workdir, 'program.raw')))
+
+        signals = ' '.join('v(%s)' % name.lower() for name in readcheck.SIGNALS)
+        simulate(workdir, 'read', header, netlist, pattern.generate(column_netlist, after, 'hulotp', '10k'),
+                 args.read, ['save ' + signals, 'run', 'wrdata read.txt ' + signals])
+        time, traces = readcheck.load(os.path.join(workdir, 'read.txt'), readcheck.SIGNALS)
+        goal = intended(fuses, programs)
+        words = [pattern.word(goal, address) for address in range(32)]
+        errors, access = readcheck.check(time, traces, reads, words, vdd)
+    except (OSError, WriteReadError, pattern.PatternError, stim.StimulusError,
+            rawfile.RawError, readcheck.CheckError, ValueError) as error:
+        print('wr: %s' % error, file=sys.stderr)
+        return 1
+    blown = sum(after[r][c] != fuses[r][c] for r in range(pattern.ROWS) for c in range(pattern.COLUMNS))
+    print('blown_fuses = %d' % blown)
+    print('double_blown_cells = %d' % len(doubled))
+    print('bit_errors = %d' % (errors + 2 * len(doubled)))
+    if access:
+        print('access_ns = %.3f' % (max(access) * 1e9))
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
