@@ -4,10 +4,10 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
-vdd vdd_s 0 {vdd}
-rdd vdd_s VDD 0.5
-vppe vppe_s 0 {vppe}
-rppe vppe_s VPPE 0.5
+* The supplies are ideal. With a series resistor on VDD the integration stopped with a
+* timestep too small at a clock edge, at both solvers and both integration methods.
+vdd VDD 0 {vdd}
+vppe VPPE 0 {vppe}
 
 * MACRO
 xdut VDD 0 VPPE CLK RSTB READ PGM A0 A1 A2 A3 A4
@@ -25,6 +25,7 @@ cdout6 DOUT6 0 10f
 cdout7 DOUT7 0 10f
 cbusy BUSY 0 10f
 
-* KLU is twice as fast as the default solver here. The shunt of 1 TOhm on every node
-* removes the singular matrices that KLU meets at nodes that float in idle.
-.option klu rshunt=1e12
+* Gear damps the ringing of trapezoidal steps on the stiff supply nodes. KLU is twice as
+* fast as the default solver here, and a shunt of 1 TOhm on every node
+* removes the singular matrices that it meets at nodes that float in idle.
+.option method=gear klu rshunt=1e12 itl4=40

@@ -123,6 +123,7 @@ def test_stimulus_text():
     text = stim.schedule(SEQUENCE).spice()
     assert ".param tstop=1.53e-07" in text.splitlines()
     assert ".param t_ready=4.1e-08" in text.splitlines()
+    assert ".csparam t_ready=4.1e-08" in text.splitlines()
     assert "RSREAD s_read READ 500" in text.splitlines()
     times = pwl_times(text)
     assert sorted(times) == sorted("VS" + name for name in stim.INPUTS)

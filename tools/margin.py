@@ -48,7 +48,7 @@ def source(name, steps, initial):
         points.append('%.6g %s' % (time, '{vdd}' if level else '0'))
         points.append('%.6g %s' % (time + EDGE, '{vdd}' if new else '0'))
         level = new
-    dc = '{vdd}' if DC_LEVELS[name] else '0'
+    dc = '{vdd}' if initial else '0'
     return ('v%s s_%s 0 dc %s pwl(%s)\nr%s s_%s %s %d' % (
         name.lower(), name.lower(), dc, ' '.join(points), name.lower(), name.lower(), name, SOURCE_OHMS))
 
@@ -72,21 +72,21 @@ def deck(header, netlist, array):
               'cdout DOUT 0 10f', '',
               '* Trip-point probe, open in the reads and closed by alter for the sweep',
               'rforce xcol.dline force 1e12', 'vforce force 0 dc 0', '',
-              '.option method=gear reltol=1e-4',
+              '.option method=gear',
               '.control',
               'save v(xcol.dline) v(saenb) v(dout)',
-              'tran 20p %.6g' % stop]
-    for index, edge in enumerate(sense_edges):
-        lines.append('meas tran tsense%d when v(saenb)=%s fall=%d' % (index, '$&vhalf', index + 1))
-    lines += ['meas tran vline0 find v(xcol.dline) at=tsense0',
-              'meas tran vline1 find v(xcol.dline) at=tsense1',
-              'meas tran dout0 find v(dout) at=%.6g' % ((sense_edges[0] + 1.5) * PERIOD),
-              'meas tran dout1 find v(dout) at=%.6g' % ((sense_edges[1] + 1.5) * PERIOD),
-              'alter rforce = 1',
-              'dc vforce 0 $&vsupply 1m',
+              'tran 100p %.6g' % stop]
+    lines += ['meas tran vline%d find v(xcol.dline) when v(saenb)=$&vhalf fall=%d' % (i, i + 1)
+              for i in range(len(sense_edges))]
+    lines += ['meas tran dout0 find v(dout) at=%.6g' % ((sense_edges[0] + 1.5) * PERIOD),
+              'meas tran dout1 find v(dout) at=%.6g' % ((sense_edges[1] + 1.5) * PERIOD)]
+    lines += ['echo "%s = $&%s"' % (name, name) for name in ('vline0', 'vline1', 'dout0', 'dout1')]
+    lines += ['alter v%s dc = %s' % (name.lower(), '$&vsupply' if level else '0')
+              for name, level in DC_LEVELS.items() if level != start.get(name, 0)]
+    lines += ['alter rforce = 1',
+              'dc vforce 0 $&vsupply 2m',
               'meas dc trip when v(dout)=$&vhalf rise=1',
-              'echo "vline0 = $&vline0"', 'echo "vline1 = $&vline1"', 'echo "trip = $&trip"',
-              'echo "dout0 = $&dout0"', 'echo "dout1 = $&dout1"',
+              'echo "trip = $&trip"',
               '.endc', '.end']
     return '\n'.join(lines) + '\n'
 

@@ -167,6 +167,7 @@ class Schedule:
         lines.append('.param tstop=' + TIME % self.end)
         for name, time in sorted(self.marks.items()):
             lines.append('.param %s=%s' % (name, TIME % time))
+            lines.append('.csparam %s=%s' % (name, TIME % time))
         return '\n'.join(lines) + '\n'
 
 
