@@ -25,7 +25,8 @@ cdout6 DOUT6 0 10f
 cdout7 DOUT7 0 10f
 cbusy BUSY 0 10f
 
-* Gear damps the ringing of trapezoidal steps on the stiff supply nodes. KLU is twice as
-* fast as the default solver here, and a shunt of 1 TOhm on every node
-* removes the singular matrices that it meets at nodes that float in idle.
-.option method=gear klu rshunt=1e12 itl4=40
+* The kit's MOS models stop with a timestep too small at sequencer clock edges unless
+* gear integration runs with reltol=1e-4. KLU is twice as fast as the default solver
+* here, and a shunt of 1 TOhm on every node removes the singular matrices that it meets
+* at nodes that float in idle.
+.option method=gear reltol=1e-4 klu rshunt=1e12 itl4=40

@@ -67,7 +67,7 @@ def harness():
         return handle.read().replace('$PDK_ROOT', os.environ['PDK_ROOT'])
 
 
-def simulate(workdir, name, header, netlist, array_text, sequence, control):
+def simulate(workdir, name, header, netlist, array_text, sequence, control, step='1n'):
     array_path = os.path.join(workdir, name + '_array.spice')
     with open(array_path, 'w') as handle:
         handle.write(array_text)
@@ -79,7 +79,7 @@ def simulate(workdir, name, header, netlist, array_text, sequence, control):
             harness().replace('.include spice/', '.include %s/spice/' % ROOT)
                      .replace('.include build/', '.include %s/build/' % ROOT),
             '.include %s' % array_path, '.include %s' % stimulus_path,
-            '.tran 1n {tstop}', '.control'] + control + ['.endc', '.end']
+            '.tran %s {tstop}' % step, '.control'] + control + ['.endc', '.end']
     deck_path = os.path.join(workdir, name + '.sp')
     with open(deck_path, 'w') as handle:
         handle.write('\n'.join(deck) + '\n')
@@ -124,7 +124,7 @@ def main(argv=None):
                 if row == 0:
                     saves += list(lines.values())
         simulate(workdir, 'program', header, netlist, pattern.generate(column_netlist, fuses, 'hulotp', '10k'),
-                 args.program, ['save ' + ' '.join(saves), 'run', 'write program.raw'])
+                 args.program, ['save ' + ' '.join(saves), 'run', 'write program.raw'], step='10n')
         after, doubled = blown_after(fuses, rawfile.read(os.path.join(workdir, 'program.raw')))
 
         signals = ' '.join('v(%s)' % name.lower() for name in readcheck.SIGNALS)
