@@ -215,7 +215,9 @@ module otp_seq (
 
   sg13g2_and3_1  u_slhi        (.X(SLHI), .A(step[0]), .B(step[2]), .C(phase[1]));
 
-  sg13g2_and2_1  u_sink        (.X(SINK), .A(step[0]), .B(step[3]));
+  // The sinks stay on through the first cycle of S5, so each selected node is held at VSS
+  // while its SL falls. A floating node would be pulled below VSS by the fuse gate.
+  sg13g2_and2_1  u_sink        (.X(SINK), .A(step[1]), .B(step[3]));
 
   sg13g2_nor3_1  u_low_ready   (.Y(low_ready), .A(step[0]), .B(phase1_n), .C(reset));
   sg13g2_and2_1  u_sllo        (.X(SLLO), .A(step[1]), .B(low_ready));

@@ -58,7 +58,7 @@ def bench_waves(order="first", sequence=SEQUENCE):
     waves["vdd"] = [VDD, []]
     waves["vppe"] = [3.3, []]
     for k in range(4):
-        add("xdut.sink", s4[k], s5[k], VDD)
+        add("xdut.sink", s4[k], s5[k] + PERIOD, VDD)
         add("xdut.slhi", s3[k], s5[k], VDD)
     add("busy", edge, edge + 110 * PERIOD, VDD)
 
@@ -222,11 +222,18 @@ def drop(waves, net, index):
     return waves
 
 
+def shift(waves, net, delay):
+    base, pulses = waves[net]
+    waves[net] = [base, [([t + delay for t in times], levels) for times, levels in pulses]]
+    return waves
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda waves: drop(waves, "xdut.sink", 3), "found 3 sink pulses"),
     (lambda waves: drop(waves, "xdut.slhi", 0), "found 3 SLHI pulses"),
     (lambda waves: dict(waves, **{"xdut.slhi": [0.0, []]}), "found 0 SLHI pulses"),
     (lambda waves: dict(waves, busy=[VDD, []]), "BUSY is still high"),
+    (lambda waves: shift(waves, "xdut.slhi", 20 * PERIOD), "is not inside an SLHI pulse"),
 ])
 def test_wrong_controls_fail(bench, tmp_path, capsys, write_raw, change, message):
     waves = change(bench_waves())

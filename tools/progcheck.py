@@ -68,6 +68,13 @@ def evaluate(vectors, mapping, fuses, operation, period, vdd):
     pulses = [(a, b) for a, b in intervals(time, sink, vdd / 2) if a >= start and b <= end]
     if len(pulses) != 4:
         raise CheckError('found %d sink pulses in the operation, expected 4' % len(pulses))
+    slhi = vector(vectors, signals['slhi'])
+    highs = [(a, b) for a, b in intervals(time, slhi, vdd / 2) if a >= start and b <= end]
+    if len(highs) != len(pulses):
+        raise CheckError('found %d SLHI pulses in the operation, expected %d' % (len(highs), len(pulses)))
+    for (high_start, high_stop), (sink_start, _) in zip(highs, pulses):
+        if not high_start < sink_start < high_stop:
+            raise CheckError('the sink pulse at %.4g s is not inside an SLHI pulse' % sink_start)
     busy = vector(vectors, signals['busy'])
     if numpy.interp(end, time, busy) > vdd / 2:
         raise CheckError('BUSY is still high at the end of the operation')
@@ -86,11 +93,12 @@ def evaluate(vectors, mapping, fuses, operation, period, vdd):
 
     # SELECTED FUSES
     # The first cycle of each pulse is the sink taking the bitline down, so it is left out.
+    # The window ends where the SL leaves VPPE, a cycle before the sink turns off.
     lowest = []
     for fuse in targets:
         difference = vector(vectors, fuse['line']) - vector(vectors, fuse['node'])
-        for a, b in pulses:
-            cut = waves.window(time, a + period, b, difference)
+        for (a, _), (_, high_stop) in zip(pulses, highs):
+            cut = waves.window(time, a + period, high_stop, difference)
             lowest.append(waves.persistent_min(cut[0], cut[1], HOLD))
     if targets:
         result['selected_min_v'] = min(lowest)
@@ -130,10 +138,7 @@ def evaluate(vectors, mapping, fuses, operation, period, vdd):
 
     # VI AND FLOATING NODES
     vi = vector(vectors, signals['vi'])
-    slhi = vector(vectors, signals['slhi'])
-    raises = [a for a, b in intervals(time, slhi, vdd / 2) if a >= start and b <= end]
-    if len(raises) != len(pulses):
-        raise CheckError('found %d SLHI pulses in the operation, expected %d' % (len(raises), len(pulses)))
+    raises = [a for a, _ in highs]
     rise, dip = 0.0, 0.0
     for index, (a, b) in enumerate(pulses):
         reference = numpy.interp(a, time, vi)
