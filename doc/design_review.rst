@@ -8,9 +8,11 @@ requirement was eased. The table keeps each finding by its number, with the
 bench or run that covers it and where it stands now. A second reading of the
 plan found one more case, listed as S1.
 
-Status says what a run of this design has shown. "Open" means the bench
-exists but the case has not been shown yet, and "not built" means the bench
-comes with later work.
+Status says what a run of this design has shown so far. The runs are single
+runs of one bench at one corner on the schematic, named in the README. "Open"
+means the case has not been shown to hold, and "not built" means the bench
+comes with later work. No corner other than those named has been run for the
+whole-macro benches.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +31,7 @@ comes with later work.
      - The VDD leg is an sg13_hv NMOS whose gate a VPPE-domain shifter holds at
        VPPE. Every PMOS on VPP has its well on VPP.
      - read bench, every corner
-     - see README
+     - holds at tt (read bench, 0 bit errors), other corners not run
    * - R2
      - SLs along the rows put up to eight cell currents through one SL
        pull-down, and a word of eight zeros fails at sf_cold.
@@ -37,7 +39,7 @@ comes with later work.
      - SLs run along the columns, so each SL driver serves one cell. Floating
        nodes of unselected rows are restored to VI before each sub-pulse.
      - read bench (word of eight zeros), margin bench
-     - see README
+     - holds at tt (read bench and margin bench, 550 mV least), sf_cold not run on the whole macro
    * - R3
      - The VPP switch PMOS has twice its resistance at 125 C, and seven
        sinking columns leave the last intact fuse under 3.0 V.
@@ -45,7 +47,7 @@ comes with later work.
      - The drop is budgeted at every corner at VPPE 3.14 V. The VPPE leg is
        sized for 560 uA at the hot corners.
      - program bench (selected_min_v), seven columns blown and one intact
-     - see README
+     - holds at tt, VPPE 3.14 V (3.12 V least), hot corners not run
    * - R4
      - Lines at VI while VPP is still at VDD forward-bias the drains of the
        PMOS devices on VPP.
@@ -53,15 +55,16 @@ comes with later work.
      - VPP reaches VPPE with every line at VSS before the inhibit turns on, and
        the lines return to VSS before VPP is discharged.
      - program bench (unselected_max_v, lv_max_v, VI printed)
-     - see README
+     - open, no figure of the program bench shows it yet
    * - R5
      - Sinks on while the SL is still at VI let a fuse blown earlier pull VI
        down in a repeated operation.
      - serious
-     - The sinks are on only while the SL is at VPPE, and the programming BLs
-       float for a cycle on each side.
+     - The sinks are on only while the SL is at VPPE or falling to VSS, never
+       while it is at VI, and the programming BLs float for a cycle on each
+       side.
      - program bench, seven of eight columns blown before
-     - see README
+     - holds at tt (program bench, selected fuse 3.12 V)
    * - R6
      - A reset in a pulse lets BUSY fall with VPP near VPPE, and a READ then
        biases the SLs from VPP.
@@ -83,14 +86,14 @@ comes with later work.
      - A and DIN are not registered. The sequencer has 18 flip-flops, and the
        standby bench prints the split of the idle current.
      - standby bench (standby_current)
-     - see README
+     - holds at ff_hot, 4.17 uA of which the logic takes 3.04 uA
    * - R9
      - The CI run needs more than 30 minutes on 8 cores.
      - serious
      - One column in the margin bench, one operation in the program bench, two
        rows in the write-and-read bench, faults aimed at short benches.
      - CI run time in the README
-     - see README
+     - open: about 35 CPU hours for a whole run, see the README
    * - R10
      - sg13_hv devices see up to 3.46 V gate-source in program, above the
        3.3 V rating.
@@ -99,32 +102,32 @@ comes with later work.
        (PMOS). The access device sees high gate-source only with drain and
        source near 0 V.
      - program bench (hv_gate_max_v printed)
-     - see README
+     - open: 3.9 V at tt and 4.1 V at ff_hot in the VPP_HI detector and its status shifter while VPP rises
    * - R11
      - The falling WL in S1 kicks each isolated node about 0.45 V below VI, and
        a minimum fuse gate gives back too little at S3.
      - serious
      - The fuse gate is sized so that Cg(VPPE - VI) exceeds Cov(VI + Vth).
      - program bench (unselected_max_v, node_s4 printed)
-     - see README
+     - holds at tt, VPPE 3.14 V (node 77 mV to 88 mV above VI at S4)
    * - R12
      - The SL returning from VPPE straight to VI dumps about 1 pC into VI.
      - serious
      - In S5 the SL goes to VSS for one cycle before VI.
      - program bench and program_full bench (unselected_max_v, VI printed)
-     - see README
+     - open: VI rises 76 mV at tt and 102 mV at ff_hot when all WLs return in S6
    * - R13
      - The per-run CPU caps add up to more than the CI budget.
      - minor
      - Tighter caps per bench.
      - CI run time in the README
-     - see README
+     - open: the caps are set by the measured run times
    * - R14
      - The exit step took every BL to VSS with all WLs on and the SLs at VI.
      - serious
      - All WLs go to 0 before the SLs and BLs go to VSS.
      - program bench, logic sequence
-     - see README
+     - holds at tt, no stress found at the exit steps
    * - S1
      - The program bench loads VI with about a third of the blown nodes that a
        legal pattern allows. Data 00 into a blank row whose fifteen
@@ -134,4 +137,4 @@ comes with later work.
        1.8 V limit.
      - program_full bench (program_full_unselected, ss_cold and ff_hot at
        VPPE 3.46 V)
-     - see README
+     - SIONE

@@ -172,7 +172,6 @@ module otp_seq (
   wire step_rest;
   wire sense_ready;
   wire inhibit_keep;
-  wire float_steps;
   wire low_ready;
 
   sg13g2_inv_1   u_reset       (.Y(reset),    .A(RSTB));
@@ -210,8 +209,9 @@ module otp_seq (
   sg13g2_nor3_1  u_lvi         (.Y(LVI), .A(phase1_n), .B(phase[0]), .C(reset));
 
   // program columns
-  sg13g2_or2_1   u_float_steps (.X(float_steps), .A(step[1]), .B(step[2]));
-  sg13g2_and2_1  u_blflt       (.X(BLFLT), .A(float_steps), .B(phase[1]));
+  // The BL passes turn on with the SL's return to VI in S5, so the selected node rises
+  // with its SL and the SLs of the other two fuses cannot couple above it.
+  sg13g2_and2_1  u_blflt       (.X(BLFLT), .A(step[1]), .B(phase[1]));
 
   sg13g2_and3_1  u_slhi        (.X(SLHI), .A(step[0]), .B(step[2]), .C(phase[1]));
 

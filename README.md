@@ -29,7 +29,23 @@ PGM --->|            |     +------+------+------+-- ... --+------+
 
 ## Results
 
-RESULTS
+The figures below come from single runs of `signoff sim signoff/hulotp.toml BENCH --corner CORNER`, one thread each, on the schematic (xschem netlists of the leaf cells, the synthesised sequencer as kit cells at transistor level). No whole `signoff run` has been made yet, so no figure here is from a sign-off run, and the corners other than those named have not been simulated for the whole-macro benches.
+
+| Row | Figure | Limit | Corner | Source | Status |
+|---|---|---|---|---|---|
+RESULTROWS
+
+The targets of the plan that these runs miss are the logic's share of standby current (3.04 uA at ff_hot against a 1 uA budget, 4.17 uA in all) and the CPU time of each run.
+
+## Simulation time
+
+Each whole-macro bench spends about 80 % of its time in the kit's PSP model, about 40 ms for each Newton iteration of the 3500 MOS devices of the macro. The runs above took these times on one thread of this machine (wall time of an otherwise idle core).
+
+| Bench | Simulated | Time of one run | Target of the plan |
+|---|---|---|---|
+RUNTIMES
+
+With the corners of the locked specification (read at five corners, program at five corners and two VPPE values, write and read at five corners) a whole `signoff run` needs about 35 CPU hours, or about 4.5 hours on 8 cores. That is far beyond the CI budget of 200 CPU minutes and 30 minutes on 8 cores, and the whole run has not been made. The budget stands as an open item in signoff/pending.
 
 ## Sign-off
 
