@@ -102,7 +102,8 @@ whole-macro benches.
        (PMOS). The access device sees high gate-source only with drain and
        source near 0 V.
      - program bench (hv_gate_max_v printed)
-     - open: 3.9 V at tt and 4.1 V at ff_hot in the VPP_HI detector and its status shifter while VPP rises
+     - open: 3.9 V at tt and 4.1 V at ff_hot in the VPP_HI detector and its
+       status shifter while VPP rises, 4.4 V at ss_cold not traced yet
    * - R11
      - The falling WL in S1 kicks each isolated node about 0.45 V below VI, and
        a minimum fuse gate gives back too little at S3.
@@ -115,7 +116,8 @@ whole-macro benches.
      - serious
      - In S5 the SL goes to VSS for one cycle before VI.
      - program bench and program_full bench (unselected_max_v, VI printed)
-     - open: VI rises 76 mV at tt and 102 mV at ff_hot when all WLs return in S6
+     - open: VI rises 76 mV at tt and 104 mV at ff_hot when all WLs return in
+       S6
    * - R13
      - The per-run CPU caps add up to more than the CI budget.
      - minor
@@ -137,4 +139,5 @@ whole-macro benches.
        1.8 V limit.
      - program_full bench (program_full_unselected, ss_cold and ff_hot at
        VPPE 3.46 V)
-     - SIONE
+     - held for the plan (1.96 V at ff_hot). Fixed in step S5, see notes.
+       Now 1.75 V at ff_hot and at ss_cold
