@@ -103,7 +103,7 @@ whole-macro benches.
        source near 0 V.
      - program bench (hv_gate_max_v printed)
      - open: 3.9 V at tt and 4.1 V at ff_hot in the VPP_HI detector and its
-       status shifter while VPP rises, 4.4 V at ss_cold not traced yet
+       status shifter while VPP rises, 4.4 V at ss_cold in the same devices
    * - R11
      - The falling WL in S1 kicks each isolated node about 0.45 V below VI, and
        a minimum fuse gate gives back too little at S3.

@@ -46,7 +46,7 @@ Each figure below comes from a single run of `signoff sim signoff/hulotp.toml BE
 | model_agreement, model_30k | model | 15 %, 1e-9 | | | not built |
 | logic_bench, logic_reset, flow rows | logic, flow | | | | not built |
 
-The lv_max_v figure comes from nodes inside series stacks of the sequencer's kit cells and of the row decoder. A falling gate couples such a node up to 0.3 V beyond the rails, and nothing holds it there, so it persists for tens of nanoseconds. The program runs also print the highest sg13_hv gate-source voltage, 3.9 V at tt and 4.1 V at ff_hot in the VPP_HI detector and its status shifter while VPP rises (4.4 V at ss_cold, not traced yet), and a VI rise of 76 mV to 104 mV when all word lines return in S6. Both are open items.
+The lv_max_v figure comes from nodes inside series stacks of the sequencer's kit cells and of the row decoder. A falling gate couples such a node up to 0.3 V beyond the rails, and nothing holds it there, so it persists for tens of nanoseconds. The program runs also print the highest sg13_hv gate-source voltage, 3.9 V at tt and 4.1 V at ff_hot in the VPP_HI detector and its status shifter while VPP rises (4.4 V at ss_cold in the same devices), and a VI rise of 76 mV to 104 mV when all word lines return in S6. Both are open items.
 
 The other targets of the plan that these runs miss are the logic's share of standby current (3.04 uA at ff_hot against a 1 uA budget, 4.17 uA in all) and the CPU time of each run.
 
