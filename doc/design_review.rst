@@ -39,7 +39,9 @@ whole-macro benches.
      - SLs run along the columns, so each SL driver serves one cell. Floating
        nodes of unselected rows are restored to VI before each sub-pulse.
      - read bench (word of eight zeros), margin bench
-     - holds at tt (read bench and margin bench, 550 mV least), sf_cold not run on the whole macro
+     - holds at tt on the whole macro (read bench) and in the margin bench at
+       all five corners (491 mV least at sf_cold), sf_cold not run on the
+       whole macro
    * - R3
      - The VPP switch PMOS has twice its resistance at 125 C, and seven
        sinking columns leave the last intact fuse under 3.0 V.
@@ -61,8 +63,8 @@ whole-macro benches.
        down in a repeated operation.
      - serious
      - The sinks are on only while the SL is at VPPE or falling to VSS, never
-       while it is at VI, and the programming BLs float for a cycle on each
-       side.
+       while it is at VI. The programming BLs float from S2 until their SL
+       returns to VI in S5.
      - program bench, seven of eight columns blown before
      - holds at tt (program bench, selected fuse 3.12 V)
    * - R6

@@ -29,7 +29,7 @@ PGM --->|            |     +------+------+------+-- ... --+------+
 
 ## Results
 
-Each figure below comes from a single run of `signoff sim signoff/hulotp.toml BENCH --corner CORNER`, named by its bench (the read run is `signoff sim signoff/hulotp.toml read --corner tt`), one thread each, on the schematic (xschem netlists of the leaf cells, the synthesised sequencer as kit cells at transistor level). No whole `signoff run` has been made yet, so no figure here is from a sign-off run, and the corners other than those named have not been simulated for the whole-macro benches. The wr run programmed with the sequencer as it was before the two changes to step S5 in notes/, and read with the present one.
+Each figure below comes from a single run of `signoff sim signoff/hulotp.toml BENCH --corner CORNER`, named by its bench (the read run is `signoff sim signoff/hulotp.toml read --corner tt`), one thread each, on the schematic (xschem netlists of the leaf cells, the synthesised sequencer as kit cells at transistor level). No whole `signoff run` has been made yet, so no figure here is from a sign-off run, and the corners other than those named have not been simulated for the whole-macro benches. The wr run programmed with the sequencer as it was before the two changes to step S5 in notes/, and read with it after the first of them. Both changes act only in program.
 
 | Row | Figure | Limit | Corner | Source | Status |
 |---|---|---|---|---|---|
