@@ -35,12 +35,21 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@test -s $@ || (echo "xschem wrote no netlist for $*" && exit 1)
 
 # SEQUENCER
-seq: build/seq/otp_seq.spice
+STDVERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+seq: build/seq/otp_seq.spice build/seq/otp_seq_cosim.spice
 build/seq/otp_seq.v: rtl/otp_seq.sv syn/otp_seq.tcl
 	@mkdir -p build/seq
 	yosys -q -c syn/otp_seq.tcl -l build/seq/yosys.log
 build/seq/otp_seq.spice: build/seq/otp_seq.v tools/v2spice.py
 	python3 tools/v2spice.py build/seq/otp_seq.v --cells $(STDCELLS) --top otp_seq -o $@
+# Gate netlist for the program benches. Icarus cannot take the cells' edge paths with
+# ifnone, so the cells run without their specify blocks.
+build/seq/otp_seq.vvp: build/seq/otp_seq.v
+	iverilog -g2012 -gno-specify -s otp_seq -o $@ $(STDVERILOG)/sg13g2_udp.v $(STDVERILOG)/sg13g2_stdcell.v $< \
+		2>&1 | { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
+	@test -s $@ || (echo "iverilog wrote no $@" && exit 1)
+build/seq/otp_seq_cosim.spice: spice/otp_seq_cosim.spice.in build/seq/otp_seq.vvp
+	sed 's#@VVP@#$(CURDIR)/build/seq/otp_seq.vvp#' $< > $@
 
 # BENCH INPUTS
 arrays: $(ARRAYS)
@@ -53,10 +62,10 @@ build/stim/%.spice: tests/cases/%.seq tools/stim.py
 	python3 tools/stim.py $< --out $@
 
 saves: $(SAVES)
-build/save/%.spice: build/array/%.spice $(NETLISTS) build/seq/otp_seq.spice spice/hulotp.spice \
+build/save/%.spice: build/array/%.spice $(NETLISTS) build/seq/otp_seq_cosim.spice spice/hulotp.spice \
 		benches/harness.spice tools/savelist.py tools/flatten.py
 	@mkdir -p build/save
-	python3 tools/savelist.py spice/hulotp.spice $(NETLISTS) build/seq/otp_seq.spice $(STDCELLS) $< \
+	python3 tools/savelist.py spice/hulotp.spice $(NETLISTS) build/seq/otp_seq_cosim.spice $< \
 		--harness benches/harness.spice --out $@ --map build/save/$*.json
 
 # CHECKS

@@ -1,7 +1,6 @@
-* Supplies, the macro and the host loads of every whole-macro bench.
+* Supplies, the macro and the host loads of every whole-macro bench. Each deck includes
+* the sequencer, as kit cells at transistor level or as its gate netlist in Icarus.
 .include spice/hulotp.spice
-.include build/seq/otp_seq.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
 * The supplies are ideal. With a series resistor on VDD the integration stopped with a
@@ -25,8 +24,8 @@ cdout6 DOUT6 0 10f
 cdout7 DOUT7 0 10f
 cbusy BUSY 0 10f
 
-* The kit's MOS models stop with a timestep too small at sequencer clock edges unless
-* gear integration runs with reltol=1e-4. KLU is twice as fast as the default solver
-* here, and a shunt of 1 TOhm on every node removes the singular matrices that it meets
-* at nodes that float in idle.
-.option method=gear reltol=1e-4 klu rshunt=1e12 itl4=40
+* Gear integration at reltol 1e-3. A deck whose run stops early with a timestep too
+* small runs again at reltol 1e-4. KLU is twice as fast as the default solver here, and
+* a shunt of 1 TOhm on every node removes the singular matrices that it meets at nodes
+* that float in idle.
+.option method=gear reltol=1e-3 abstol=1e-10 klu rshunt=1e12 itl4=40

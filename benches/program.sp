@@ -1,5 +1,8 @@
 hulotp one program operation into row 5 at 10 MHz, seven of its columns blown before
 .include benches/harness.spice
+* The sequencer runs as its gate netlist in Icarus. At transistor level it held a third
+* of the devices and most of the time points, while its controls step every 100 ns here.
+.include build/seq/otp_seq_cosim.spice
 .include build/array/program.spice
 .include build/stim/program.spice
 .include build/save/program.spice
@@ -7,6 +10,13 @@ hulotp one program operation into row 5 at 10 MHz, seven of its columns blown be
 
 .control
 run
+* A run that stops early with a timestep too small runs again at reltol 1e-4.
+let t_end = time[length(time) - 1]
+if t_end < $&tstop * 0.999
+  echo "rerun: the run stopped at $&t_end s, it runs again at reltol 1e-4"
+  option reltol=1e-4
+  run
+end
 write program.raw
 .endc
 .end

@@ -1,19 +1,28 @@
 hulotp standby current after a read, clock stopped
 .include benches/harness.spice
+.include build/seq/otp_seq.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/array/read.spice
 .include build/stim/standby.spice
 .tran 1n {tstop}
 
 .control
-save i(vdd) i(vppe) v(vdd) v(xdut.vdd_seq) v(xdut.vpp_sw) v(xdut.vpp)
+save i(vdd) i(vppe) i(v.xdut.vmseq) i(v.xdut.vmvpp)
 run
+* A run that stops early with a timestep too small runs again at reltol 1e-4.
+let t_end = time[length(time) - 1]
+if t_end < $&tstop * 0.999
+  echo "rerun: the run stopped at $&t_end s, it runs again at reltol 1e-4"
+  option reltol=1e-4
+  run
+end
 meas tran ivdd avg i(vdd) from=$&t_start to=$&t_stop
 meas tran ivppe avg i(vppe) from=$&t_start to=$&t_stop
-* The straps of the sequencer (1 Ohm) and of VPP (0.5 Ohm) give the split.
-let strap_seq = v(vdd) - v(xdut.vdd_seq)
-let strap_vpp = (v(xdut.vpp_sw) - v(xdut.vpp)) * 2
-meas tran ilogic avg strap_seq from=$&t_start to=$&t_stop
-meas tran ivpp avg strap_vpp from=$&t_start to=$&t_stop
+* The ammeters of the sequencer's rail and of VPP give the split.
+let i_seq = i(v.xdut.vmseq)
+let i_vpp = i(v.xdut.vmvpp)
+meas tran ilogic avg i_seq from=$&t_start to=$&t_stop
+meas tran ivpp avg i_vpp from=$&t_start to=$&t_stop
 let idd_ua = -(ivdd + ivppe) * 1e6
 let logic_ua = ilogic * 1e6
 let vpp_ua = ivpp * 1e6

@@ -10,10 +10,11 @@
 xseq CLK RSTB READ PGM VPP_LO VPP_HI BUSY RD BLPRE DLPREB ISO WLSEL ALLWL LOADB SAENB
 + PGMEN INHEN LVI SLHI SLLO BLFLT SINK VDD_SEQ VSS otp_seq
 
-* Supply straps of the sequencer and of VPP, estimates until drawn. Benches read the
-* current of each to split the idle current.
-rwseq VDD VDD_SEQ 1
-rwvpp VPP_SW VPP 0.5
+* Ammeters of the sequencer's rail and of VPP, read by benches to split the idle current.
+* They were 1 Ohm and 0.5 Ohm straps, and a strap with no rail capacitance behind it
+* stopped the transient at sequencer clock edges.
+vmseq VDD VDD_SEQ 0
+vmvpp VPP_SW VPP 0
 
 * SUPPLIES
 xvppsw PGMEN RSTB VPP_SW VPP_LO VPP_HI RDM_H VDD VPPE VSS otp_vppsw

@@ -414,6 +414,14 @@ def test_kit_devices_are_leaves_and_own_instances_are_not():
                        ("xdut.xinner.xm2", "sg13_hv_pmos", ["net_a", "net_a", "xdut.xinner.n", "0"])]
 
 
+def test_code_model_instances_are_leaves_with_their_nets():
+    text = (".subckt top a b\nain [a b] [da db] bridge\n.model bridge adc_bridge(in_low=0.4)\n"
+            "aseq [da db]\n+ [dq] logic\n.ends\n")
+    devices = flatten.flatten(flatten.parse([text]), "top", "xdut", ["n1", "n2"])
+    assert devices == [("xdut.ain", "bridge", ["n1", "n2", "xdut.da", "xdut.db"]),
+                       ("xdut.aseq", "logic", ["xdut.da", "xdut.db", "xdut.dq"])]
+
+
 @pytest.mark.parametrize("text, message", [
     (".ends\n", ".ends without .subckt"),
     (".subckt a x\n.subckt b y\n.ends\n.ends\n", "nested subcircuit b"),

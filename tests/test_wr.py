@@ -107,3 +107,46 @@ def test_main_needs_the_run_settings(monkeypatch, capsys):
     assert wr.main(["--pattern", str(PATTERN), "--program", str(CASES / "wr_intended.seq"),
                     "--read", str(CASES / "readcheck.seq")]) == 1
     assert "is not set" in capsys.readouterr().err
+
+
+# END OF EACH OPERATION
+
+@pytest.mark.parametrize("level, ok", [(0.0, True), (1.2, False)])
+def test_busy_must_be_low_at_the_end_of_each_operation(level, ok):
+    time = numpy.array([0.0, 10e-6, 20e-6, 30e-6])
+    programs = [(1e-6, 3, 0, 11e-6), (12e-6, 12, 0, 22e-6)]
+    # BUSY low after the first operation, then at level after the second
+    vectors = {"time": time, "v(busy)": numpy.interp(time, [0, 11.5e-6, 12e-6, 30e-6], [1.2, 0.0, level, level])}
+    if ok:
+        wr.check_done(vectors, programs, 1.2)
+    else:
+        with pytest.raises(wr.WriteReadError, match="row 12"):
+            wr.check_done(vectors, programs, 1.2)
+
+
+def test_busy_missing_or_run_cut_short_fails():
+    time = numpy.array([0.0, 10e-6])
+    with pytest.raises(wr.WriteReadError, match="v\\(busy\\)"):
+        wr.check_done({"time": time}, [(1e-6, 3, 0, 9e-6)], 1.2)
+    with pytest.raises(wr.WriteReadError, match="stopped before"):
+        wr.check_done({"time": time, "v(busy)": numpy.zeros(2)}, [(1e-6, 3, 0, 11e-6)], 1.2)
+
+
+# RERUN
+
+def test_rerun_follows_the_first_run_only():
+    control = wr.with_rerun(["save v(a)", "run", "write x.raw"])
+    assert control[:2] == ["save v(a)", "run"]
+    assert control[-1] == "write x.raw"
+    assert control.count("run") == 1 and "  run" in control
+    assert any("reltol=1e-4" in line for line in control)
+
+
+@pytest.mark.parametrize("log, bad", [
+    ("Total analysis time", False),
+    ("Timestep too small; time = 1e-6\nrerun: the run stopped at 1e-6 s\nTotal analysis time", False),
+    ("Timestep too small; time = 1e-6", True),
+    ("timestep too small\nrerun: the run stopped at 1e-6 s\ntimestep too small", True),
+])
+def test_a_stop_counts_unless_its_rerun_came(log, bad):
+    assert wr.stopped(log) is bad

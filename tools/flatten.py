@@ -72,6 +72,9 @@ def _element(line):
         return name, plain[:count], kind
     if kind in 'mn':
         return name, plain[:4], plain[4] if len(plain) > 4 else '?'
+    if kind == 'a':
+        nodes = [w.strip('[]') for w in plain[:-1]]
+        return name, [n for n in nodes if n], plain[-1]
     raise NetlistError('element %s of an unknown kind' % name)
 
 

@@ -7,7 +7,7 @@ EDGE = 100e-12          # input rise and fall time
 SOURCE_OHMS = 500       # host output impedance
 TIME = '%.12g'          # six digits cannot resolve an edge past 10 us
 READ_CYCLES = 6         # edges 0 to 5, the next READ is sampled at edge 6
-PROGRAM_CYCLES = 140    # P0 to P5 at 10 MHz with the VPP switch settling, BUSY is checked
+PROGRAM_CYCLES = 114    # P0 to P5 took 110 cycles at 10 MHz in every run, BUSY is checked
 
 
 class StimulusError(Exception):
@@ -165,6 +165,7 @@ class Schedule:
             lines.append('+ )')
             lines.append('RS%s s_%s %s %d' % (name, name.lower(), name, SOURCE_OHMS))
         lines.append('.param tstop=' + TIME % self.end)
+        lines.append('.csparam tstop=' + TIME % self.end)
         for name, time in sorted(self.marks.items()):
             lines.append('.param %s=%s' % (name, TIME % time))
             lines.append('.csparam %s=%s' % (name, TIME % time))

@@ -53,6 +53,17 @@ def blown_after(fuses, vectors, volts=BLOW_VOLTS, hold=HOLD):
     return after, doubled
 
 
+def check_done(vectors, programs, vdd):
+    """Each program operation has ended, BUSY low at its end."""
+    if 'v(busy)' not in vectors:
+        raise WriteReadError('the run saved no v(busy)')
+    for _, row, _, end in programs:
+        if end > vectors['time'][-1]:
+            raise WriteReadError('the run stopped before the operation on row %d ended' % row)
+        if numpy.interp(end, vectors['time'], vectors['v(busy)']) > vdd / 2:
+            raise WriteReadError('BUSY is still high at the end of the operation on row %d' % row)
+
+
 def intended(fuses, programs):
     """The pattern that the program operations ask for."""
     after = [list(row) for row in fuses]
@@ -62,12 +73,39 @@ def intended(fuses, programs):
     return after
 
 
+# The program run takes the sequencer's gate netlist in Icarus, the read run its kit cells.
+SEQUENCER = {
+    'cosim': ['.include %s/build/seq/otp_seq_cosim.spice' % ROOT],
+    'cells': ['.include %s/build/seq/otp_seq.spice' % ROOT,
+              '.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'],
+}
+RERUN = ['* A run that stops early with a timestep too small runs again at reltol 1e-4.',
+         'let t_end = time[length(time) - 1]',
+         'if t_end < $&tstop * 0.999',
+         '  echo "rerun: the run stopped at $&t_end s, it runs again at reltol 1e-4"',
+         '  option reltol=1e-4',
+         '  run',
+         'end']
+
+
 def harness():
     with open(os.path.join(ROOT, 'benches', 'harness.spice')) as handle:
         return handle.read().replace('$PDK_ROOT', os.environ['PDK_ROOT'])
 
 
-def simulate(workdir, name, header, netlist, array_text, sequence, control, step='1n'):
+def with_rerun(control):
+    """The control lines with the rerun after the first run."""
+    at = control.index('run') + 1
+    return control[:at] + RERUN + control[at:]
+
+
+def stopped(log):
+    """A run stopped early and its rerun did not make up for it."""
+    low = log.lower()
+    return low.count('timestep too small') > low.count('rerun: the run stopped')
+
+
+def simulate(workdir, name, header, netlist, array_text, sequence, control, step='1n', sequencer='cells'):
     array_path = os.path.join(workdir, name + '_array.spice')
     with open(array_path, 'w') as handle:
         handle.write(array_text)
@@ -77,9 +115,10 @@ def simulate(workdir, name, header, netlist, array_text, sequence, control, step
     deck = ['hulotp write and read, %s' % name,
             '.include %s' % header, '.include %s' % netlist,
             harness().replace('.include spice/', '.include %s/spice/' % ROOT)
-                     .replace('.include build/', '.include %s/build/' % ROOT),
-            '.include %s' % array_path, '.include %s' % stimulus_path,
-            '.tran %s {tstop}' % step, '.control'] + control + ['.endc', '.end']
+                     .replace('.include build/', '.include %s/build/' % ROOT)]
+    deck += [line.replace('$PDK_ROOT', os.environ['PDK_ROOT']) for line in SEQUENCER[sequencer]]
+    deck += ['.include %s' % array_path, '.include %s' % stimulus_path,
+             '.tran %s {tstop}' % step, '.control'] + with_rerun(control) + ['.endc', '.end']
     deck_path = os.path.join(workdir, name + '.sp')
     with open(deck_path, 'w') as handle:
         handle.write('\n'.join(deck) + '\n')
@@ -87,8 +126,9 @@ def simulate(workdir, name, header, netlist, array_text, sequence, control, step
     log = run.stdout + run.stderr
     with open(os.path.join(workdir, name + '.log'), 'w') as handle:
         handle.write(log)
-    bad = [line for line in log.splitlines() if line.lower().lstrip().startswith(('error', 'fatal'))
-           or 'timestep too small' in line.lower()]
+    bad = [line for line in log.splitlines() if line.lower().lstrip().startswith(('error', 'fatal'))]
+    if stopped(log):
+        bad.append('timestep too small after the rerun')
     if run.returncode != 0 or bad:
         raise WriteReadError('ngspice failed in %s: %s' % (name, (bad or ['exit %d' % run.returncode])[0]))
 
@@ -116,7 +156,7 @@ def main(argv=None):
         with open(netlist) as handle:
             column_netlist = handle.read()
 
-        saves = []
+        saves = ['v(busy)']
         for row in range(pattern.ROWS):
             for column in range(pattern.COLUMNS):
                 node, lines = fuse_names(row, column)
@@ -124,8 +164,11 @@ def main(argv=None):
                 if row == 0:
                     saves += list(lines.values())
         simulate(workdir, 'program', header, netlist, pattern.generate(column_netlist, fuses, 'hulotp', '10k'),
-                 args.program, ['save ' + ' '.join(saves), 'run', 'write program.raw'], step='10n')
-        after, doubled = blown_after(fuses, rawfile.read(os.path.join(workdir, 'program.raw')))
+                 args.program, ['save ' + ' '.join(saves), 'run', 'write program.raw'], step='10n',
+                 sequencer='cosim')
+        run = rawfile.read(os.path.join(workdir, 'program.raw'))
+        check_done(run, programs, vdd)
+        after, doubled = blown_after(fuses, run)
 
         signals = ' '.join('v(%s)' % name.lower() for name in readcheck.SIGNALS)
         simulate(workdir, 'read', header, netlist, pattern.generate(column_netlist, after, 'hulotp', '10k'),

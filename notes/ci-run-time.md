@@ -1,0 +1,45 @@
+# Whole sign-off run too long for CI
+
+## Failure
+
+The CI run of the project stopped at its limit of 7200 s before `signoff run` ended. A whole run needs about 28 CPU hours after the changes below, against the plan's 200 CPU minutes, so it cannot end in two hours on 8 cores either.
+
+## Cause
+
+We measured where the time goes with the benches run by hand, one thread each, up to eight at once on the 8 cores of this machine.
+
+- The kit's PSP model costs about 11 us for each device and Newton iteration (a chain of six kit inverters, 1592 iterations in 0.21 s). The macro has about 3550 MOS devices (sequencer 1194, column drivers 1232, array and column periphery about 640, row decoder 228, word-line drivers 144, VPP switch 94, inhibit 13), so one iteration takes about 40 ms, and the load of the devices is about 89 % of a run.
+- Most time points sit at clock edges. In the program bench at reltol 1e-4 a 100 ns clock cycle takes about 135 time points, 55 of them in the first nanosecond after the rising edge and 39 around the falling edge, while the sequencer's flip-flops and gates switch. A read cycle of 5 ns takes about 50.
+- A looser tolerance halves the time points but the runs then stop with a timestep too small at a clock edge of the sequencer (table below). The node that ngspice names is always `_022_`, the first node of the sequencer's netlist, so the name does not point at the cause.
+
+| Run (one thread) | Options | Result |
+|---|---|---|
+| read, 0 to 420 ns | gear, reltol 1e-4 | ends, about 1800 s (150 ns took 647 s) |
+| read, 0 to 420 ns | gear, reltol 1e-3, abstol 1e-10 | ends, 1060 s, 4152 points |
+| read, 0 to 420 ns | gear, reltol 1e-4, trtol 70 | ends, 844 s, 4151 points |
+| read, 0 to 420 ns | trap, reltol 1e-3 | ends, 943 s, 3310 points |
+| read, 0 to 420 ns | gear, reltol 3e-4 | ends, 1401 s, 6229 points |
+| read, 0 to 420 ns | gear or trap, reltol 1e-3, cshunt 0.1 fF | stops at 214 ns and at 99 ns |
+| program, 0 to 4 us | gear, reltol 1e-4 | ends, 996 s, 5384 points |
+| program, 0 to 4 us | gear, reltol 1e-3 | stops at 1.96 us |
+| program, 0 to 4 us | trap, reltol 1e-3 | stops at 0.66 us |
+| program, 0 to 4 us | gear, reltol 1e-4, trtol 70 | stops at 3.56 us |
+| sequencer alone, program stimulus, 8 runs | gear, reltol 1e-3, rail tied to VDD | 8 of 8 end |
+| sequencer alone, program stimulus, 5 runs | the same with a 1 Ohm strap in its rail | 5 of 5 stop at 3.46 us |
+| program, 0 to 0.78 us | gear, reltol 1e-3, straps replaced by ammeters | stops at 0.78 us |
+
+The eight runs of the sequencer alone differ only in a capacitance of 0.500 fF to 0.507 fF on CLK, so each takes its own time steps.
+
+## Fix
+
+We made these changes. Every run stays at gear and reltol 1e-4.
+
+- The 1 Ohm strap of the sequencer's rail and the 0.5 Ohm strap of VPP are now 0 V sources that the standby bench reads as ammeters. Standby at ff_hot is unchanged at 4.14 uA (logic 3.02 uA). This alone does not let the whole macro run at reltol 1e-3.
+- The program operation takes 110 cycles at every corner run so far, so the benches give it 114 cycles instead of 140 (BUSY is checked at its end), and the program benches end 100 ns after it. The program runs simulate 12.1 us instead of 14.8 us, and wr 23.5 us instead of 28.7 us.
+- The iread bench simulates each of its four reads in a 100 ns segment and counts the other 900 ns of each 1 us gap at the current of the segment's last 40 ns, when the clock gate holds the sequencer still. It simulates 0.53 us instead of 4.1 us.
+
+These remain open, largest gain first.
+
+- A column driver with fewer devices. It has 154 a column, of which about 100 are logic at VDD and seven level shifters. About 80 would do, which takes about 17 % off every iteration.
+- The sequencer's logic co-simulated in the program and write benches, where it only times steps of 100 ns. That removes a third of the devices and most of the time points at clock edges. The read, iread and standby benches keep it at transistor level, where its current and delay count. This departs from the plan and needs its own review.
+- The cause of the stops at reltol 1e-3, which would halve the time points of every bench.
