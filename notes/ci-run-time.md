@@ -2,7 +2,7 @@
 
 ## Failure
 
-The CI run of the project stopped at its limit of 7200 s before `signoff run` ended. A whole run needs about 28 CPU hours after the changes below, against the plan's 200 CPU minutes, so it cannot end in two hours on 8 cores either.
+The CI run of the project stopped at its limit of 7200 s before `signoff run` ended. We estimated the whole run at about 35 CPU hours, against the plan's 200 CPU minutes.
 
 ## Cause
 
@@ -32,14 +32,17 @@ The eight runs of the sequencer alone differ only in a capacitance of 0.500 fF t
 
 ## Fix
 
-We made these changes. Every run stays at gear and reltol 1e-4.
+We made these changes.
 
-- The 1 Ohm strap of the sequencer's rail and the 0.5 Ohm strap of VPP are now 0 V sources that the standby bench reads as ammeters. Standby at ff_hot is unchanged at 4.14 uA (logic 3.02 uA). This alone does not let the whole macro run at reltol 1e-3.
+- The program, program_full and wr benches run the sequencer's gate netlist in Icarus through ngspice's d_cosim, with bridges at VDD/2 and 100 ps output edges. The read, iread and standby benches and the read of wr keep it at transistor level, where its current and delay count. With the sequencer's outputs replayed from a transistor run, the first 4 us of the program bench took 316 s at reltol 1e-4 and 168 s at reltol 1e-3 (against 996 s), and ended at reltol 1e-3 too. The co-simulated program_full run at ff_hot and VPPE 3.46 V gave 1.7549 V on the unselected fuses, against 1.7548 V at transistor level, in 9 minutes against 55. The co-simulated program run at tt and VPPE 3.14 V gave 3.1188 V on the selected fuse and 1.5879 V on the unselected fuses, against 3.1186 V and 1.5879 V at transistor level (signoff sim, one run each, transistor level at reltol 1e-4).
+- Every whole-macro bench now runs gear at reltol 1e-3, and a run that stops early runs again at reltol 1e-4. The read bench ended at reltol 1e-3 in 46 minutes at tt, against 96 at reltol 1e-4.
+- The 1 Ohm strap of the sequencer's rail and the 0.5 Ohm strap of VPP are now 0 V sources that the standby bench reads as ammeters. Standby at ff_hot is unchanged at 4.14 uA (logic 3.02 uA). This alone does not let the transistor-level sequencer run at reltol 1e-3 in the program bench.
 - The program operation takes 110 cycles at every corner run so far, so the benches give it 114 cycles instead of 140 (BUSY is checked at its end), and the program benches end 100 ns after it. The program runs simulate 12.1 us instead of 14.8 us, and wr 23.5 us instead of 28.7 us.
 - The iread bench simulates each of its four reads in a 100 ns segment and counts the other 900 ns of each 1 us gap at the current of the segment's last 40 ns, when the clock gate holds the sequencer still. It simulates 0.53 us instead of 4.1 us.
+
+The co-simulated sequencer departs from the plan, which keeps it at transistor level in every whole-macro bench. The program bench's check of sg13_lv stress then leaves out the sequencer's kit cells, so that gap stands in signoff/pending.
 
 These remain open, largest gain first.
 
 - A column driver with fewer devices. It has 154 a column, of which about 100 are logic at VDD and seven level shifters. About 80 would do, which takes about 17 % off every iteration.
-- The sequencer's logic co-simulated in the program and write benches, where it only times steps of 100 ns. That removes a third of the devices and most of the time points at clock edges. The read, iread and standby benches keep it at transistor level, where its current and delay count. This departs from the plan and needs its own review.
-- The cause of the stops at reltol 1e-3, which would halve the time points of every bench.
+- The cause of the stops at reltol 1e-3 with the transistor-level sequencer, which would make the reruns safe to drop.
