@@ -27,5 +27,6 @@ cbusy BUSY 0 10f
 * Gear integration at reltol 1e-3. A deck whose run stops early with a timestep too
 * small runs again at reltol 1e-4. KLU is twice as fast as the default solver here, and
 * a shunt of 1 TOhm on every node removes the singular matrices that it meets at nodes
-* that float in idle.
-.option method=gear reltol=1e-3 abstol=1e-10 klu rshunt=1e12 itl4=40
+* that float in idle. The operating point of the write and read bench failed at the
+* cold corners within the default 100 iterations, and converged within 1000.
+.option method=gear reltol=1e-3 abstol=1e-10 klu rshunt=1e12 itl1=1000 itl4=40

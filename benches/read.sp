@@ -1,7 +1,8 @@
 hulotp read of all 32 words at 200 MHz
 .include benches/harness.spice
-.include build/seq/otp_seq.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* The sequencer runs as its gate netlist in Icarus. At transistor level at reltol 1e-3 this
+* bench took 40 to 47 minutes a corner, and the write and read bench stopped at a clock edge.
+.include build/seq/otp_seq_cosim.spice
 .include build/array/read.spice
 .include build/stim/read.spice
 .tran 1n {tstop}

@@ -73,12 +73,8 @@ def intended(fuses, programs):
     return after
 
 
-# The program run takes the sequencer's gate netlist in Icarus, the read run its kit cells.
-SEQUENCER = {
-    'cosim': ['.include %s/build/seq/otp_seq_cosim.spice' % ROOT],
-    'cells': ['.include %s/build/seq/otp_seq.spice' % ROOT,
-              '.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'],
-}
+# Both runs take the sequencer's gate netlist in Icarus.
+SEQUENCER = ['.include %s/build/seq/otp_seq_cosim.spice' % ROOT]
 RERUN = ['* A run that stops early with a timestep too small runs again at reltol 1e-4.',
          'let t_end = time[length(time) - 1]',
          'if t_end < $&tstop * 0.999',
@@ -105,7 +101,7 @@ def stopped(log):
     return low.count('timestep too small') > low.count('rerun: the run stopped')
 
 
-def simulate(workdir, name, header, netlist, array_text, sequence, control, step='1n', sequencer='cells'):
+def simulate(workdir, name, header, netlist, array_text, sequence, control, step='1n'):
     array_path = os.path.join(workdir, name + '_array.spice')
     with open(array_path, 'w') as handle:
         handle.write(array_text)
@@ -116,7 +112,7 @@ def simulate(workdir, name, header, netlist, array_text, sequence, control, step
             '.include %s' % header, '.include %s' % netlist,
             harness().replace('.include spice/', '.include %s/spice/' % ROOT)
                      .replace('.include build/', '.include %s/build/' % ROOT)]
-    deck += [line.replace('$PDK_ROOT', os.environ['PDK_ROOT']) for line in SEQUENCER[sequencer]]
+    deck += [line.replace('$PDK_ROOT', os.environ['PDK_ROOT']) for line in SEQUENCER]
     deck += ['.include %s' % array_path, '.include %s' % stimulus_path,
              '.tran %s {tstop}' % step, '.control'] + with_rerun(control) + ['.endc', '.end']
     deck_path = os.path.join(workdir, name + '.sp')
@@ -164,8 +160,7 @@ def main(argv=None):
                 if row == 0:
                     saves += list(lines.values())
         simulate(workdir, 'program', header, netlist, pattern.generate(column_netlist, fuses, 'hulotp', '10k'),
-                 args.program, ['save ' + ' '.join(saves), 'run', 'write program.raw'], step='10n',
-                 sequencer='cosim')
+                 args.program, ['save ' + ' '.join(saves), 'run', 'write program.raw'], step='10n')
         run = rawfile.read(os.path.join(workdir, 'program.raw'))
         check_done(run, programs, vdd)
         after, doubled = blown_after(fuses, run)
