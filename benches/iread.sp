@@ -4,18 +4,14 @@ hulotp average read current, four reads 1 us apart, clock running at 200 MHz
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/array/read.spice
 .include build/stim/iread.spice
+* Reltol 1e-4, since at 1e-3 the kit cells stopped the write and read bench at a clock edge,
+* and any error voids a run.
+.option reltol=1e-4
 .tran 1n {tstop}
 
 .control
 save i(vdd) i(vppe)
 run
-* A run that stops early with a timestep too small runs again at reltol 1e-4.
-let t_end = time[length(time) - 1]
-if t_end < $&tstop * 0.999
-  echo "rerun: the run stopped at $&t_end s, it runs again at reltol 1e-4"
-  option reltol=1e-4
-  run
-end
 let isup = -(i(vdd) + i(vppe))
 let ippe = -i(vppe)
 * SEGMENTS

@@ -10,13 +10,6 @@ hulotp one program operation into row 5 at 10 MHz, seven of its columns blown be
 
 .control
 run
-* A run that stops early with a timestep too small runs again at reltol 1e-4.
-let t_end = time[length(time) - 1]
-if t_end < $&tstop * 0.999
-  echo "rerun: the run stopped at $&t_end s, it runs again at reltol 1e-4"
-  option reltol=1e-4
-  run
-end
 write program.raw
 .endc
 .end

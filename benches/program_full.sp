@@ -10,13 +10,6 @@ hulotp program of data 00 into blank row 5, the other fifteen rows blown on SLG
 
 .control
 run
-* A run that stops early with a timestep too small runs again at reltol 1e-4.
-let t_end = time[length(time) - 1]
-if t_end < $&tstop * 0.999
-  echo "rerun: the run stopped at $&t_end s, it runs again at reltol 1e-4"
-  option reltol=1e-4
-  run
-end
 write program.raw
 .endc
 .end

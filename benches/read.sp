@@ -5,18 +5,14 @@ hulotp read of all 32 words at 200 MHz
 .include build/seq/otp_seq_cosim.spice
 .include build/array/read.spice
 .include build/stim/read.spice
+* Reltol 1e-4, since at 1e-3 the run at fs_hot stopped at 854 ns with a timestep too small,
+* and any error voids a run.
+.option reltol=1e-4
 .tran 1n {tstop}
 
 .control
 save v(read) v(busy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 run
-* A run that stops early with a timestep too small runs again at reltol 1e-4.
-let t_end = time[length(time) - 1]
-if t_end < $&tstop * 0.999
-  echo "rerun: the run stopped at $&t_end s, it runs again at reltol 1e-4"
-  option reltol=1e-4
-  run
-end
 wrdata read.txt v(read) v(busy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .endc
 .end

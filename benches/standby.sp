@@ -4,18 +4,14 @@ hulotp standby current after a read, clock stopped
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/array/read.spice
 .include build/stim/standby.spice
+* Reltol 1e-4, since at 1e-3 the kit cells stopped the write and read bench at a clock edge,
+* and any error voids a run.
+.option reltol=1e-4
 .tran 1n {tstop}
 
 .control
 save i(vdd) i(vppe) i(v.xdut.vmseq) i(v.xdut.vmvpp)
 run
-* A run that stops early with a timestep too small runs again at reltol 1e-4.
-let t_end = time[length(time) - 1]
-if t_end < $&tstop * 0.999
-  echo "rerun: the run stopped at $&t_end s, it runs again at reltol 1e-4"
-  option reltol=1e-4
-  run
-end
 meas tran ivdd avg i(vdd) from=$&t_start to=$&t_stop
 meas tran ivppe avg i(vppe) from=$&t_start to=$&t_stop
 * The ammeters of the sequencer's rail and of VPP give the split.

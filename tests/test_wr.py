@@ -134,19 +134,20 @@ def test_busy_missing_or_run_cut_short_fails():
 
 # RERUN
 
-def test_rerun_follows_the_first_run_only():
-    control = wr.with_rerun(["save v(a)", "run", "write x.raw"])
-    assert control[:2] == ["save v(a)", "run"]
-    assert control[-1] == "write x.raw"
-    assert control.count("run") == 1 and "  run" in control
-    assert any("reltol=1e-4" in line for line in control)
+def test_the_rerun_deck_tightens_reltol_before_the_analysis():
+    deck = ["title", ".option reltol=1e-3", ".tran 1n 10n", ".control", "run", ".endc", ".end"]
+    tight = wr.tighter(deck)
+    assert tight[:2] == deck[:2]
+    assert tight[2] == ".option reltol=1e-4"
+    assert tight[3:] == deck[2:]
+    with pytest.raises(StopIteration):
+        wr.tighter(["title", ".end"])
 
 
 @pytest.mark.parametrize("log, bad", [
     ("Total analysis time", False),
-    ("Timestep too small; time = 1e-6\nrerun: the run stopped at 1e-6 s\nTotal analysis time", False),
-    ("Timestep too small; time = 1e-6", True),
-    ("timestep too small\nrerun: the run stopped at 1e-6 s\ntimestep too small", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 8.5e-07", True),
+    ("Error: Transient op failed, timestep too small", True),
 ])
-def test_a_stop_counts_unless_its_rerun_came(log, bad):
+def test_a_timestep_too_small_counts_as_a_stop(log, bad):
     assert wr.stopped(log) is bad

@@ -75,13 +75,6 @@ def intended(fuses, programs):
 
 # Both runs take the sequencer's gate netlist in Icarus.
 SEQUENCER = ['.include %s/build/seq/otp_seq_cosim.spice' % ROOT]
-RERUN = ['* A run that stops early with a timestep too small runs again at reltol 1e-4.',
-         'let t_end = time[length(time) - 1]',
-         'if t_end < $&tstop * 0.999',
-         '  echo "rerun: the run stopped at $&t_end s, it runs again at reltol 1e-4"',
-         '  option reltol=1e-4',
-         '  run',
-         'end']
 
 
 def harness():
@@ -89,16 +82,26 @@ def harness():
         return handle.read().replace('$PDK_ROOT', os.environ['PDK_ROOT'])
 
 
-def with_rerun(control):
-    """The control lines with the rerun after the first run."""
-    at = control.index('run') + 1
-    return control[:at] + RERUN + control[at:]
-
-
 def stopped(log):
-    """A run stopped early and its rerun did not make up for it."""
-    low = log.lower()
-    return low.count('timestep too small') > low.count('rerun: the run stopped')
+    """The run ended early with a timestep too small."""
+    return 'timestep too small' in log.lower()
+
+
+def tighter(deck):
+    """The deck at reltol 1e-4, for a rerun in a fresh ngspice."""
+    at = next(i for i, line in enumerate(deck) if line.startswith('.tran '))
+    return deck[:at] + ['.option reltol=1e-4'] + deck[at:]
+
+
+def ngspice(workdir, name, deck):
+    deck_path = os.path.join(workdir, name + '.sp')
+    with open(deck_path, 'w') as handle:
+        handle.write('\n'.join(deck) + '\n')
+    run = subprocess.run(['ngspice', '-b', deck_path], cwd=workdir, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    with open(os.path.join(workdir, name + '.log'), 'w') as handle:
+        handle.write(log)
+    return run.returncode, log
 
 
 def simulate(workdir, name, header, netlist, array_text, sequence, control, step='1n'):
@@ -114,19 +117,17 @@ def simulate(workdir, name, header, netlist, array_text, sequence, control, step
                      .replace('.include build/', '.include %s/build/' % ROOT)]
     deck += [line.replace('$PDK_ROOT', os.environ['PDK_ROOT']) for line in SEQUENCER]
     deck += ['.include %s' % array_path, '.include %s' % stimulus_path,
-             '.tran %s {tstop}' % step, '.control'] + with_rerun(control) + ['.endc', '.end']
-    deck_path = os.path.join(workdir, name + '.sp')
-    with open(deck_path, 'w') as handle:
-        handle.write('\n'.join(deck) + '\n')
-    run = subprocess.run(['ngspice', '-b', deck_path], cwd=workdir, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(workdir, name + '.log'), 'w') as handle:
-        handle.write(log)
+             '.tran %s {tstop}' % step, '.control'] + control + ['.endc', '.end']
+    # A run that stops early runs again at reltol 1e-4. It takes a fresh ngspice, since a
+    # second run of d_cosim in the same ngspice waits forever.
+    code, log = ngspice(workdir, name, deck)
+    if stopped(log):
+        code, log = ngspice(workdir, name + '_rerun', tighter(deck))
     bad = [line for line in log.splitlines() if line.lower().lstrip().startswith(('error', 'fatal'))]
     if stopped(log):
-        bad.append('timestep too small after the rerun')
-    if run.returncode != 0 or bad:
-        raise WriteReadError('ngspice failed in %s: %s' % (name, (bad or ['exit %d' % run.returncode])[0]))
+        bad.append('timestep too small at reltol 1e-4 too')
+    if code != 0 or bad:
+        raise WriteReadError('ngspice failed in %s: %s' % (name, (bad or ['exit %d' % code])[0]))
 
 
 def main(argv=None):
