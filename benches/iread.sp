@@ -4,8 +4,8 @@ hulotp average read current, four reads 1 us apart, clock running at 200 MHz
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/array/read.spice
 .include build/stim/iread.spice
-* Reltol 1e-4, since at 1e-3 the kit cells stopped the write and read bench at a clock edge,
-* and any error voids a run.
+* Reltol 1e-4, since at 1e-3 the kit cells stopped two of five reads of the write and read
+* bench at a clock edge, and any error voids a deck run.
 .option reltol=1e-4
 .tran 1n {tstop}
 

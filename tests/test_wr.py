@@ -134,14 +134,14 @@ def test_busy_missing_or_run_cut_short_fails():
 
 # RERUN
 
-def test_the_rerun_deck_tightens_reltol_before_the_analysis():
+def test_a_try_sets_its_reltol_just_before_the_analysis():
     deck = ["title", ".option reltol=1e-3", ".tran 1n 10n", ".control", "run", ".endc", ".end"]
-    tight = wr.tighter(deck)
+    tight = wr.tighter(deck, "1e-4")
     assert tight[:2] == deck[:2]
     assert tight[2] == ".option reltol=1e-4"
     assert tight[3:] == deck[2:]
     with pytest.raises(StopIteration):
-        wr.tighter(["title", ".end"])
+        wr.tighter(["title", ".end"], "1e-4")
 
 
 @pytest.mark.parametrize("log, bad", [
@@ -151,3 +151,64 @@ def test_the_rerun_deck_tightens_reltol_before_the_analysis():
 ])
 def test_a_timestep_too_small_counts_as_a_stop(log, bad):
     assert wr.stopped(log) is bad
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    decks = []
+
+    def fake(workdir, name, deck):
+        decks.append((name, deck))
+        return 0, logs[len(decks) - 1]
+    monkeypatch.setattr(wr, "ngspice", fake)
+    monkeypatch.setattr(wr, "harness", lambda: "* harness")
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    return decks, str(CASES / "wr_read.seq")
+
+
+def test_the_next_form_runs_after_a_stop(monkeypatch, tmp_path):
+    decks, sequence = fake_runs(monkeypatch, tmp_path, ["Timestep too small", "Total analysis time"])
+    form = wr.simulate(str(tmp_path), "read", "h.spice", "n.spice", "* array", sequence, ["run"],
+                       tries=[("cosim", None), ("cells", "1e-4")])
+    assert form == ("cells", "1e-4")
+    assert [name for name, _ in decks] == ["read", "read_try2"]
+    first, second = decks[0][1], decks[1][1]
+    assert any("otp_seq_cosim" in line for line in first)
+    assert not any("stdcell" in line for line in first)
+    assert any("sg13g2_stdcell" in line for line in second)
+    assert ".option reltol=1e-4" in second and ".option reltol=1e-4" not in first
+
+
+def test_a_stop_in_every_form_fails(monkeypatch, tmp_path):
+    decks, sequence = fake_runs(monkeypatch, tmp_path, ["Timestep too small"] * 2)
+    with pytest.raises(wr.WriteReadError, match="every try stopped"):
+        wr.simulate(str(tmp_path), "read", "h.spice", "n.spice", "* array", sequence, ["run"],
+                    tries=[("cosim", None), ("cells", None)])
+    assert len(decks) == 2
+
+
+def test_the_first_form_that_ends_is_kept(monkeypatch, tmp_path):
+    decks, sequence = fake_runs(monkeypatch, tmp_path, ["Total analysis time"])
+    assert wr.simulate(str(tmp_path), "p", "h.spice", "n.spice", "* a", sequence, ["run"]) == ("cosim", None)
+    assert len(decks) == 1
+
+
+# READ BENCH
+
+def test_read_bench_needs_the_run_settings(monkeypatch):
+    import readrun
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert readrun.main(["--pattern", str(CASES / "read.pat"), "--sequence", str(CASES / "read.seq")]) == 1
+
+
+def test_read_bench_fails_when_every_try_stops(monkeypatch, tmp_path):
+    import readrun
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "pattern_column.spice").read_text())
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h.spice"),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_VDD", "1.2"), ("PDK_ROOT", "/kits")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(wr, "ngspice", lambda workdir, name, deck: (0, "Timestep too small"))
+    monkeypatch.setattr(wr, "harness", lambda: "* harness")
+    assert readrun.main(["--pattern", str(CASES / "read.pat"), "--sequence", str(CASES / "read.seq")]) == 1
+    assert not (tmp_path / "read.txt").exists()

@@ -73,8 +73,21 @@ def intended(fuses, programs):
     return after
 
 
-# Both runs take the sequencer's gate netlist in Icarus.
-SEQUENCER = ['.include %s/build/seq/otp_seq_cosim.spice' % ROOT]
+PROG = os.path.splitext(os.path.basename(sys.argv[0]))[0]
+
+# The sequencer as its gate netlist in Icarus, or as kit cells at transistor level.
+SEQUENCER = {
+    'cosim': ['.include %s/build/seq/otp_seq_cosim.spice' % ROOT],
+    'cells': ['.include %s/build/seq/otp_seq.spice' % ROOT,
+              '.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'],
+}
+
+# A run that stops early with a timestep too small runs again in a fresh ngspice in the
+# next form. The stops are repeatable for a given netlist and form, and no one form ran
+# every corner through (notes/bench-operating-point-cold.md). A second run of d_cosim in
+# the same ngspice waits forever, so each try takes its own ngspice.
+PROGRAM_TRIES = [('cosim', None), ('cosim', '3e-4')]
+READ_TRIES = [('cosim', None), ('cells', None), ('cells', '1e-4')]
 
 
 def harness():
@@ -87,10 +100,10 @@ def stopped(log):
     return 'timestep too small' in log.lower()
 
 
-def tighter(deck):
-    """The deck at reltol 1e-4, for a rerun in a fresh ngspice."""
+def tighter(deck, reltol):
+    """The deck at another reltol, set just before the analysis."""
     at = next(i for i, line in enumerate(deck) if line.startswith('.tran '))
-    return deck[:at] + ['.option reltol=1e-4'] + deck[at:]
+    return deck[:at] + ['.option reltol=%s' % reltol] + deck[at:]
 
 
 def ngspice(workdir, name, deck):
@@ -104,30 +117,38 @@ def ngspice(workdir, name, deck):
     return run.returncode, log
 
 
-def simulate(workdir, name, header, netlist, array_text, sequence, control, step='1n'):
+def simulate(workdir, name, header, netlist, array_text, sequence, control, step='1n',
+             tries=PROGRAM_TRIES):
+    """Run one deck, trying each form in turn while a run stops early. Returns the form."""
     array_path = os.path.join(workdir, name + '_array.spice')
     with open(array_path, 'w') as handle:
         handle.write(array_text)
     stimulus_path = os.path.join(workdir, name + '_stim.spice')
     with open(stimulus_path, 'w') as handle:
         handle.write(stim.schedule(sequence).spice())
-    deck = ['hulotp write and read, %s' % name,
+    base = ['hulotp write and read, %s' % name,
             '.include %s' % header, '.include %s' % netlist,
             harness().replace('.include spice/', '.include %s/spice/' % ROOT)
                      .replace('.include build/', '.include %s/build/' % ROOT)]
-    deck += [line.replace('$PDK_ROOT', os.environ['PDK_ROOT']) for line in SEQUENCER]
-    deck += ['.include %s' % array_path, '.include %s' % stimulus_path,
-             '.tran %s {tstop}' % step, '.control'] + control + ['.endc', '.end']
-    # A run that stops early runs again at reltol 1e-4. It takes a fresh ngspice, since a
-    # second run of d_cosim in the same ngspice waits forever.
-    code, log = ngspice(workdir, name, deck)
-    if stopped(log):
-        code, log = ngspice(workdir, name + '_rerun', tighter(deck))
+    for index, (sequencer, reltol) in enumerate(tries):
+        deck = base + [line.replace('$PDK_ROOT', os.environ['PDK_ROOT']) for line in SEQUENCER[sequencer]]
+        deck += ['.include %s' % array_path, '.include %s' % stimulus_path,
+                 '.tran %s {tstop}' % step, '.control'] + control + ['.endc', '.end']
+        if reltol:
+            deck = tighter(deck, reltol)
+        code, log = ngspice(workdir, name if index == 0 else '%s_try%d' % (name, index + 1), deck)
+        if not stopped(log):
+            break
+        print('%s: the %s run with the sequencer %s at reltol %s stopped early' %
+              (PROG, name, sequencer, reltol or '1e-3'), file=sys.stderr)
     bad = [line for line in log.splitlines() if line.lower().lstrip().startswith(('error', 'fatal'))]
     if stopped(log):
-        bad.append('timestep too small at reltol 1e-4 too')
+        bad.append('every try stopped with a timestep too small')
     if code != 0 or bad:
         raise WriteReadError('ngspice failed in %s: %s' % (name, (bad or ['exit %d' % code])[0]))
+    print('%s: the %s run took the sequencer %s at reltol %s' % (PROG, name, sequencer, reltol or '1e-3'),
+          file=sys.stderr)
+    return sequencer, reltol
 
 
 def main(argv=None):
@@ -168,7 +189,7 @@ def main(argv=None):
 
         signals = ' '.join('v(%s)' % name.lower() for name in readcheck.SIGNALS)
         simulate(workdir, 'read', header, netlist, pattern.generate(column_netlist, after, 'hulotp', '10k'),
-                 args.read, ['save ' + signals, 'run', 'wrdata read.txt ' + signals])
+                 args.read, ['save ' + signals, 'run', 'wrdata read.txt ' + signals], tries=READ_TRIES)
         time, traces = readcheck.load(os.path.join(workdir, 'read.txt'), readcheck.SIGNALS)
         goal = intended(fuses, programs)
         words = [pattern.word(goal, address) for address in range(32)]
