@@ -29,42 +29,55 @@ PGM --->|            |     +------+------+------+-- ... --+------+
 
 ## Results
 
-Each figure below comes from a single run of `signoff sim signoff/hulotp.toml BENCH --corner CORNER`, named by its bench (the read run is `signoff sim signoff/hulotp.toml read --corner tt`), one thread each, on the schematic (xschem netlists of the leaf cells, the synthesised sequencer as kit cells at transistor level). No whole `signoff run` has been made yet, so no figure here is from a sign-off run, and the corners other than those named have not been simulated for the whole-macro benches. The wr run programmed with the sequencer as it was before the two changes to step S5 in notes/, and read with it after the first of them. Both changes act only in program.
+Each figure below comes from the fourth and last CI run of 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/hulotp.toml -j 8` on this machine), on the schematic: xschem netlists of the leaf cells and the synthesised sequencer. The iread and standby benches simulate the sequencer as kit cells at transistor level, so that the logic's current counts. The program and program_full benches run its gate netlist in Icarus through ngspice's d_cosim. The read bench and both runs of the wr bench take the gate netlist too, and run again with the kit cells when a run stops early with a timestep too small (notes/bench-operating-point-cold.md). The two forms agreed where we compared them.
 
-| Row | Figure | Limit | Corner | Source | Status |
+| Figure | Corner | Kit cells | Gate netlist in Icarus | Runs |
+|---|---|---|---|---|
+| program selected_min_v | tt, VPPE 3.14 V | 3.1186 V | 3.1188 V | signoff sim, one each |
+| program unselected_max_v | tt, VPPE 3.14 V | 1.5879 V | 1.5879 V | signoff sim, one each |
+| program_full unselected_max_v | ff_hot, VPPE 3.46 V | 1.7548 V | 1.7549 V | signoff sim, one each |
+| read access_ns | ss_cold | 23.20 ns | 22.59 ns | first and fourth CI run of 2026-12-23 |
+
+The read figures of that last row come from two designs, before and after the thick-oxide stacks of the row decoder, which slowed WLSEL to WL by 0.9 ns at ss_cold in a block run (notes/program-lv-stress.md). The gate netlist leaves out the kit cells' delay and drive.
+
+| Row | Figure | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|
-| read_pattern | read.bit_errors | 0 bits | tt | schematic | met, 0 (read run) |
-| access_time | read.access_ns | at most 40 ns | tt | schematic | met, 22.4 ns (read run) |
-| dline_margin | margin.dline_margin_mv | at least 200 mV, 40 seeds | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic, the column is not drawn yet | met, 470 mV least (fs_hot), 510 mV at ss_cold, 550 mV at tt (margin run, 200 samples) |
-| read_current | iread.avg_ua | at most 20 uA | tt | schematic | not measured, the run did not finish in 120 minutes |
-| standby_current | standby.idd_ua | at most 5 uA | ff_hot | schematic | met, 4.17 uA (logic 3.04, VDD analog 1.05, VPP 0.02, VPPE 0.05) |
-| program_selected | program.selected_min_v | at least 3.0 V | tt, VPPE 3.14 V and 3.46 V | schematic | met, 3.12 V at 3.14 V and 3.44 V at 3.46 V (program runs) |
-| program_unselected | program.unselected_max_v | at most 1.8 V | tt, VPPE 3.14 V and 3.46 V | schematic | met, 1.59 V at 3.14 V and 1.75 V at 3.46 V (program runs) |
-| program_lv_stress | program.lv_max_v | at most 1.32 V | tt, VPPE 3.14 V and 3.46 V | schematic | missed, 1.48 V at both VPPE values (program runs), from internal stack nodes of logic cells |
-| function_typical, function | wr.bit_errors | 0 bits | tt | schematic | met, 0 (wr run, 12 fuses blown in two rows, access 22.4 ns) |
-| program_full_unselected | program_full.unselected_max_v | at most 1.8 V | ff_hot and ss_cold, VPPE 3.46 V | schematic | met, 1.75 V at ff_hot and at ss_cold (program_full runs), after two changes to step S5 |
+| read_pattern | read.bit_errors | 0 bits | all five | schematic | met, 0 at every corner |
+| access_time | read.access_ns | at most 40 ns | all five | schematic | met, 22.70 ns most (fs_hot, kit cells), 22.59 ns at ss_cold, 22.51 ns at tt |
+| dline_margin | margin.dline_margin_mv | at least 200 mV, 40 seeds | all five | schematic, the column is not drawn yet | met, 470 mV least (fs_hot), 491 mV at sf_cold, 509 mV at ss_cold, 552 mV at tt, 611 mV at ff_hot |
+| read_current | iread.avg_ua | at most 20 uA | tt | schematic, kit cells | met, 8.35 uA (idle with the clock running 2.26 uA) |
+| standby_current | standby.idd_ua | at most 5 uA | ff_hot | schematic, kit cells | met, 4.13 uA (logic 3.02 uA) |
+| program_selected | program.selected_min_v | at least 3.0 V | all five, VPPE 3.14 V and 3.46 V | schematic | met, 3.11 V least (ff_hot, 3.14 V) |
+| program_unselected | program.unselected_max_v | at most 1.8 V | all five, VPPE 3.14 V and 3.46 V | schematic | met, 1.758 V most (ff_hot, 3.46 V) |
+| program_lv_stress | program.lv_max_v | at most 1.32 V | all five, VPPE 3.14 V and 3.46 V | schematic, without the sequencer's cells | missed at ff_hot, 1.3318 V at 3.46 V and 1.3308 V at 3.14 V, met at the other four (1.2193 V most, tt) |
+| function_typical, function | wr.bit_errors | 0 bits | tt, all five | schematic | met, 0 at every corner, 12 fuses blown in two rows (access 22.59 ns most, ss_cold) |
+| program_full_unselected | program_full.unselected_max_v | at most 1.8 V | ff_hot and ss_cold, VPPE 3.46 V | schematic | met, 1.7549 V at ff_hot, 1.7493 V at ss_cold |
 | model_agreement, model_30k | model | 15 %, 1e-9 | | | not built |
 | logic_bench, logic_reset, flow rows | logic, flow | | | | not built |
 
-The lv_max_v figure comes from nodes inside series stacks of the sequencer's kit cells and of the row decoder. A falling gate couples such a node up to 0.3 V beyond the rails, and nothing holds it there, so it persists for tens of nanoseconds. The program runs also print the highest sg13_hv gate-source voltage, 3.9 V at tt and 4.1 V at ff_hot in the VPP_HI detector and its status shifter while VPP rises (4.4 V at ss_cold in the same devices), and a VI rise of 76 mV to 104 mV when all word lines return in S6. Both are open items.
+The read at fs_hot stopped early with the gate netlist in Icarus and ran again with the kit cells. Every other read, program and wr run took the gate netlist.
 
-The other targets of the plan that these runs miss are the logic's share of standby current (3.04 uA at ff_hot against a 1 uA budget, 4.17 uA in all) and the CPU time of each run.
+Before the thick-oxide stacks of the row decoder and of the SL pull-down gates, lv_max_v reached 1.45 V at tt (first CI run of 2026-12-23). Floating nodes inside their series stacks were coupled 0.25 V past a rail and stayed there. At ff_hot VDD is 1.32 V, the limit itself, and driven nodes that an HV edge kicks a few millivolts past VDD settle more slowly than 1 ns (notes/program-lv-stress.md). The benches with the gate netlist in Icarus do not see the sequencer's own cells, which gave 1.48 V at tt at transistor level. The program runs also print the highest sg13_hv gate-source voltage, 4.41 V at sf_cold and VPPE 3.46 V, and a VI rise of 54 mV to 106 mV when all word lines return in S6. These stand open in signoff/pending.
+
+The iread bench simulates each of its four reads in a 100 ns segment and counts the other 900 ns of each 1 us gap at the current of the segment's last 40 ns, when the clock gate holds the sequencer still. We have not compared it with a run of the whole 4 us.
+
+The other target of the plan that these runs miss is the logic's share of standby current (3.02 uA at ff_hot against a 1 uA budget, 4.13 uA in all).
 
 ## Simulation time
 
-Each whole-macro bench spends about 80 % of its time in the kit's PSP model, about 40 ms for each Newton iteration of the 3500 MOS devices of the macro. The runs above took these times on one thread each, with up to eight runs at once on the 8 cores of this machine.
+Each whole-macro bench spends most of its time in the kit's PSP model, about 11 us for each device and Newton iteration, so about 40 ms for each iteration of the 3550 MOS devices of the macro with the sequencer at transistor level (2360 with it in Icarus). The benches run gear at reltol 1e-3, and iread and standby at 1e-4. The times are those of one run on one thread, with eight runs at once on the 8 cores of this machine, from the CI run above.
 
 | Bench | Simulated | Time of one run | Target of the plan |
 |---|---|---|---|
-| read | 1.05 us, 32 reads at 200 MHz | 96 min | 6 min |
-| iread | 4.14 us, clock running at 200 MHz | more than 120 min, stopped | |
-| standby | 2.12 us | 11 min at ff_hot | |
-| program | 14.8 us, one operation at 10 MHz | 61 min at tt | 3 min |
-| program_full | 14.8 us | 55 min at ff_hot | 3 min |
-| wr | 28.7 us of program and 0.21 us of read | 135 min at tt | 5 min |
-| margin | one 0 and one 1 read, and a DC sweep of the trip point | about 17 s a sample, four runs at once | 10 s |
+| read | 1.05 us, 32 reads at 200 MHz | 20 min with the gate netlist in Icarus, 50 min at fs_hot (a try that stopped, then the kit cells) | 6 min |
+| iread | 0.53 us, four reads in 100 ns segments, reltol 1e-4 | 31 min at tt | |
+| standby | 2.12 us, reltol 1e-4 | 11 min at ff_hot | |
+| program | 12.1 us, one operation at 10 MHz | 10 to 12 min | 3 min |
+| program_full | 12.1 us | 10 to 11 min | 3 min |
+| wr | 23.5 us of program and 0.21 us of read | 22 to 26 min | 5 min |
+| margin | one 0 and one 1 read, and a DC sweep of the trip point | 12 to 24 s a sample | 10 s |
 
-With the corners of the locked specification (read at five corners, program at five corners and two VPPE values, write and read at five corners) a whole `signoff run` needs about 35 CPU hours, or about 4.5 hours on 8 cores. That is far beyond the CI budget of 200 CPU minutes and 30 minutes on 8 cores, and the whole run has not been made. The budget stands as an open item in signoff/pending.
+The whole CI run above took 73 minutes on the 8 cores of this machine and 462 CPU minutes (`time .ci/run`), against the plan's 30 minutes and 200 CPU minutes. The sign-off part took 64 minutes and the planted fault 10 minutes. The budget stands open in signoff/pending, and notes/ci-run-time.md keeps the earlier runs and what remains to cut.
 
 ## Sign-off
 
@@ -76,7 +89,7 @@ Both commands build everything from source on a fresh machine first (xschem netl
 
 | Command | What it does |
 |---|---|
-| `make read` | simulates a read of all 32 words of the whole macro at the typical corner (about 1.5 hours) |
+| `make read` | simulates a read of all 32 words of the whole macro at the typical corner (about 25 minutes) |
 | `make test` | runs the tests of the project's measurement code, the tests that `.ci/run` calls |
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.

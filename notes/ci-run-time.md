@@ -34,15 +34,29 @@ The eight runs of the sequencer alone differ only in a capacitance of 0.500 fF t
 
 We made these changes.
 
-- The program, program_full and wr benches run the sequencer's gate netlist in Icarus through ngspice's d_cosim, with bridges at VDD/2 and 100 ps output edges. The read, iread and standby benches and the read of wr keep it at transistor level, where its current and delay count. With the sequencer's outputs replayed from a transistor run, the first 4 us of the program bench took 316 s at reltol 1e-4 and 168 s at reltol 1e-3 (against 996 s), and ended at reltol 1e-3 too. The co-simulated program_full run at ff_hot and VPPE 3.46 V gave 1.7549 V on the unselected fuses, against 1.7548 V at transistor level, in 9 minutes against 55. The co-simulated program run at tt and VPPE 3.14 V gave 3.1188 V on the selected fuse and 1.5879 V on the unselected fuses, against 3.1186 V and 1.5879 V at transistor level (signoff sim, one run each, transistor level at reltol 1e-4).
-- Every whole-macro bench now runs gear at reltol 1e-3, and a run that stops early runs again at reltol 1e-4. The read bench ended at reltol 1e-3 in 46 minutes at tt, against 96 at reltol 1e-4.
+- The program and program_full benches run the sequencer's gate netlist in Icarus through ngspice's d_cosim, with bridges at VDD/2 and 100 ps output edges. With the sequencer's outputs replayed from a transistor run, the first 4 us of the program bench took 316 s at reltol 1e-4 and 168 s at reltol 1e-3 (against 996 s), and ended at reltol 1e-3 too. The co-simulated program_full run at ff_hot and VPPE 3.46 V gave 1.7549 V on the unselected fuses, against 1.7548 V at transistor level, in 9 minutes against 55. The co-simulated program run at tt and VPPE 3.14 V gave 3.1188 V on the selected fuse and 1.5879 V on the unselected fuses, against 3.1186 V and 1.5879 V at transistor level (signoff sim, one run each, transistor level at reltol 1e-4).
+- The read bench and both runs of the wr bench take the gate netlist in Icarus first, and the kit cells when that run stops early (notes/bench-operating-point-cold.md). The iread and standby benches keep the kit cells, where the logic's current counts.
+- The program benches and the first try of the read and wr benches run gear at reltol 1e-3. The read bench at tt took 47 minutes at reltol 1e-3 with the kit cells, against 96 at reltol 1e-4.
 - The 1 Ohm strap of the sequencer's rail and the 0.5 Ohm strap of VPP are now 0 V sources that the standby bench reads as ammeters. Standby at ff_hot is unchanged at 4.14 uA (logic 3.02 uA). This alone does not let the transistor-level sequencer run at reltol 1e-3 in the program bench.
 - The program operation takes 110 cycles at every corner run so far, so the benches give it 114 cycles instead of 140 (BUSY is checked at its end), and the program benches end 100 ns after it. The program runs simulate 12.1 us instead of 14.8 us, and wr 23.5 us instead of 28.7 us.
 - The iread bench simulates each of its four reads in a 100 ns segment and counts the other 900 ns of each 1 us gap at the current of the segment's last 40 ns, when the clock gate holds the sequencer still. It simulates 0.53 us instead of 4.1 us.
 
-The co-simulated sequencer departs from the plan, which keeps it at transistor level in every whole-macro bench. The program bench's check of sg13_lv stress then leaves out the sequencer's kit cells, so that gap stands in signoff/pending.
+The co-simulated sequencer departs from the plan, which keeps it at transistor level in every whole-macro bench. The program bench's check of sg13_lv stress then leaves out the sequencer's kit cells, and the read bench's access time their delay and drive, so that gap stands in signoff/pending.
+
+## Whole runs
+
+We ran `.ci/run` four times on clean clones on 2026-12-23, 8 cores, each with eight runs at once.
+
+| Run | Read benches | Wall | CPU | Verdict |
+|---|---|---|---|---|
+| first | kit cells, reltol 1e-3, in-deck rerun at 1e-4 | 100 min | 611 min | SIGNOFF FAIL, wr gave no value at ss_cold and sf_cold |
+| second | gate netlist, reltol 1e-3 | stopped by us at 39 min | | the read at fs_hot stopped at 854 ns and its rerun in the same ngspice hung |
+| third | gate netlist, reltol 1e-4 | stopped by us at 12 min | | the reads at tt, ff_hot and sf_cold stopped at 75 ns to 135 ns |
+| fourth | gate netlist, then kit cells in a fresh ngspice | 73 min | 462 min | SIGNOFF OPEN |
+
+In the fourth run the read at fs_hot stopped with the gate netlist and ended with the kit cells at reltol 1e-3, which took it to 50 minutes. The reads with the gate netlist took 20 minutes, the program runs 10 to 12, the wr runs 22 to 26, iread 31 and standby 11 at reltol 1e-4.
 
 These remain open, largest gain first.
 
 - A column driver with fewer devices. It has 154 a column, of which about 100 are logic at VDD and seven level shifters. About 80 would do, which takes about 17 % off every iteration.
-- The cause of the stops at reltol 1e-3 with the transistor-level sequencer, which would make the reruns safe to drop.
+- The cause of the stops with a timestep too small. They repeat for a given netlist and form, but a small change of the netlist moves them, so no form is known to run every corner through.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The program bench held lv_max_v at 1.45 V at tt, 1.40 V at ss_cold and ff_hot and 1.39 V at sf_cold, against 1.32 V (CI run of 2026-12-23, sequencer co-simulated). Only fs_hot met the row.
+The program bench held lv_max_v at 1.45 V at tt, 1.40 V at ss_cold and ff_hot and 1.39 V at sf_cold, against 1.32 V (first CI run of 2026-12-23, sequencer in Icarus). Only fs_hot met the row.
 
 ## Cause
 
@@ -15,7 +15,7 @@ We listed the device pairs above 1.32 V from the saved program runs.
 ## Attempts
 
 1. Row decoder alone, 16 rows loaded by their WL drivers, ten address changes with a WLSEL pulse after each and an ALLWL pulse (block runs at tt, ss_cold and ff_hot, not committed). With WLSEL moved to the foot of the stack the worst pair rose from 1.457 V to 1.459 V at tt, because the floating nodes still sit near VSS. A 2 fF capacitor on every stack node gave 1.285 V at tt and 1.153 V at ss_cold but 1.407 V at ff_hot. Thick-oxide NMOS stacks left no sg13_lv pair above the rail at any of the three (1.3206 V at ff_hot, from a row NAND output 0.6 mV above VDD), and slowed WLSEL to WL from 0.55 ns to 0.96 ns at tt and from 0.86 ns to 1.74 ns at ss_cold.
-2. We made the stacks of the row NANDs (0.3/0.45) and WLEN NANDs (0.6/0.45) thick oxide, and the PMOS stacks of the SLA and SLB pull-down NORs thick oxide (1/0.4), as the SLG one already was. The program bench then gave 1.2166 V at tt and 1.0941 V at ss_cold, both at VPPE 3.14 V, and 1.3318 V at ff_hot at VPPE 3.46 V (signoff sim, one run each). At ff_hot the pairs left are driven nodes a few millivolts past VDD for more than 1 ns. These are the SLA and SLB pull-down gates (1.3318 V, lifted through the gate-drain capacitance of the pull-down when its SL rises), the type selects of the column driver (1.3277 V, from the thick-oxide NOR that drives them) and WLEN (1.3219 V, from the input of the WL shifter).
+2. We made the stacks of the row NANDs (0.3/0.45) and WLEN NANDs (0.6/0.45) thick oxide, and the PMOS stacks of the SLA and SLB pull-down NORs thick oxide (1/0.4), as the SLG one already was. The program bench, with the sequencer in Icarus, then gave 1.2166 V at tt and 1.0941 V at ss_cold, both at VPPE 3.14 V, and 1.3318 V at ff_hot at VPPE 3.46 V (signoff sim, one run each). The last CI run of 2026-12-23 met the row at tt, ss_cold, sf_cold and fs_hot at both VPPE values (1.2193 V most) and missed it at ff_hot only, with 1.3308 V and 1.3318 V. At ff_hot the pairs left are driven nodes a few millivolts past VDD for more than 1 ns. These are the SLA and SLB pull-down gates (1.3318 V, lifted through the gate-drain capacitance of the pull-down when its SL rises), the type selects of the column driver (1.3277 V, from the thick-oxide NOR that drives them) and WLEN (1.3219 V, from the input of the WL shifter).
 
 ## Next
 
