@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON := build/venv/bin/python
 CELLS := otp_cell otp_column otp_coldrv otp_wldrv otp_rowdec otp_vppsw otp_inhibit
 PATTERNS := read program program_full wr margin
-SEQUENCES := read iread standby program program_full wr_program wr_read
+SEQUENCES := iread standby program program_full wr_program wr_read
 
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 ARRAYS := $(addprefix build/array/,$(addsuffix .spice,$(PATTERNS)))

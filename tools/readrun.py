@@ -17,26 +17,22 @@ def main(argv=None):
     parser.add_argument('--sequence', required=True, help='sequence of the reads')
     args = parser.parse_args(argv)
     try:
-        workdir = os.environ['SIGNOFF_DIR']
-        header, netlist = os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST']
-        os.environ['SIGNOFF_VDD']
-        os.environ['PDK_ROOT']
+        workdir, header, netlist, _ = wr.settings()
     except KeyError as error:
         print('readrun: %s is not set' % error, file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print('readrun: SIGNOFF_VDD is not a number: %s' % error, file=sys.stderr)
         return 1
     try:
         fuses = pattern.read_pattern(args.pattern)
         with open(netlist) as handle:
             column_netlist = handle.read()
-        signals = ' '.join('v(%s)' % name.lower() for name in readcheck.SIGNALS)
-        wr.simulate(workdir, 'read', header, netlist, pattern.generate(column_netlist, fuses, 'hulotp', '10k'),
-                    args.sequence, ['save ' + signals, 'run', 'wrdata read.txt ' + signals],
-                    tries=wr.READ_TRIES)
+        data = wr.read_words(workdir, header, netlist, column_netlist, fuses, args.sequence)
     except (OSError, wr.WriteReadError, pattern.PatternError, stim.StimulusError) as error:
         print('readrun: %s' % error, file=sys.stderr)
         return 1
-    return readcheck.main(['--data', os.path.join(workdir, 'read.txt'),
-                           '--pattern', args.pattern, '--sequence', args.sequence])
+    return readcheck.main(['--data', data, '--pattern', args.pattern, '--sequence', args.sequence])
 
 
 if __name__ == '__main__':

@@ -165,7 +165,6 @@ class Schedule:
             lines.append('+ )')
             lines.append('RS%s s_%s %s %d' % (name, name.lower(), name, SOURCE_OHMS))
         lines.append('.param tstop=' + TIME % self.end)
-        lines.append('.csparam tstop=' + TIME % self.end)
         for name, time in sorted(self.marks.items()):
             lines.append('.param %s=%s' % (name, TIME % time))
             lines.append('.csparam %s=%s' % (name, TIME % time))

@@ -151,6 +151,21 @@ def simulate(workdir, name, header, netlist, array_text, sequence, control, step
     return sequencer, reltol
 
 
+def settings():
+    """Run folder, header, cell netlist and VDD that signoff gives a command bench."""
+    os.environ['PDK_ROOT']
+    return (os.environ['SIGNOFF_DIR'], os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST'],
+            float(os.environ['SIGNOFF_VDD']))
+
+
+def read_words(workdir, header, netlist, column_netlist, fuses, sequence):
+    """Read the words of a fuse pattern with the whole macro. Returns the wrdata file."""
+    signals = ' '.join('v(%s)' % name.lower() for name in readcheck.SIGNALS)
+    simulate(workdir, 'read', header, netlist, pattern.generate(column_netlist, fuses, 'hulotp', '10k'),
+             sequence, ['save ' + signals, 'run', 'wrdata read.txt ' + signals], tries=READ_TRIES)
+    return os.path.join(workdir, 'read.txt')
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description='program rows, blow the stressed fuses, read the words back')
     parser.add_argument('--pattern', required=True, help='fuse pattern before programming')
@@ -158,10 +173,7 @@ def main(argv=None):
     parser.add_argument('--read', required=True, help='sequence of the reads')
     args = parser.parse_args(argv)
     try:
-        workdir = os.environ['SIGNOFF_DIR']
-        header, netlist = os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST']
-        vdd = float(os.environ['SIGNOFF_VDD'])
-        os.environ['PDK_ROOT']
+        workdir, header, netlist, vdd = settings()
     except KeyError as error:
         print('wr: %s is not set' % error, file=sys.stderr)
         return 1
@@ -187,10 +199,8 @@ def main(argv=None):
         check_done(run, programs, vdd)
         after, doubled = blown_after(fuses, run)
 
-        signals = ' '.join('v(%s)' % name.lower() for name in readcheck.SIGNALS)
-        simulate(workdir, 'read', header, netlist, pattern.generate(column_netlist, after, 'hulotp', '10k'),
-                 args.read, ['save ' + signals, 'run', 'wrdata read.txt ' + signals], tries=READ_TRIES)
-        time, traces = readcheck.load(os.path.join(workdir, 'read.txt'), readcheck.SIGNALS)
+        data = read_words(workdir, header, netlist, column_netlist, after, args.read)
+        time, traces = readcheck.load(data, readcheck.SIGNALS)
         goal = intended(fuses, programs)
         words = [pattern.word(goal, address) for address in range(32)]
         errors, access = readcheck.check(time, traces, reads, words, vdd)
