@@ -15,9 +15,9 @@ STIMULI := $(addprefix build/stim/,$(addsuffix .spice,$(SEQUENCES)))
 SAVES := build/save/program.spice build/save/program_full.spice
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists seq arrays stimuli saves venv test signoff read clean
+.PHONY: all netlists seq arrays stimuli saves venv layout png test signoff read clean
 
-all: netlists seq arrays stimuli saves venv
+all: netlists seq arrays stimuli saves venv layout
 
 # PYTHON ENVIRONMENT
 venv: build/venv/.done
@@ -50,6 +50,25 @@ build/seq/otp_seq.vvp: build/seq/otp_seq.v
 	@test -s $@ || (echo "iverilog wrote no $@" && exit 1)
 build/seq/otp_seq_cosim.spice: spice/otp_seq_cosim.spice.in build/seq/otp_seq.vvp
 	sed 's#@VVP@#$(CURDIR)/build/seq/otp_seq.vvp#' $< > $@
+
+# LAYOUT
+# Magic draws the column from the kit's device generators (layout/otp_column.tcl). The
+# picture in doc/ is committed and comes from layout/png.py, which runs KLayout's Python module.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout: build/layout/otp_column.mag
+build/layout/otp_column.mag: layout/otp_column.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/otp_column.mag build/layout/otp_column.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/otp_column.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| (tail -5 build/layout/magic.log && exit 1)
+	@test -s build/layout/otp_column.mag && test -s build/layout/otp_column.gds \
+		|| (echo "magic wrote no column layout, see build/layout/magic.log" && exit 1)
+build/layout/otp_column.gds: build/layout/otp_column.mag
+png: doc/otp_column.png
+doc/otp_column.png: build/layout/otp_column.gds layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py build/layout/otp_column.gds \
+		--layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp --out $@
 
 # BENCH INPUTS
 arrays: $(ARRAYS)

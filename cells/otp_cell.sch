@@ -10,6 +10,7 @@ C {iopin.sym} -260 -170 0 0 {name=p2 lab=BL}
 C {ipin.sym} -260 -140 0 0 {name=p3 lab=SLG}
 C {ipin.sym} -260 -110 0 0 {name=p4 lab=SLB}
 C {ipin.sym} -260 -80 0 0 {name=p5 lab=SLA}
+C {iopin.sym} -260 -50 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MACC
 l=0.6u
 w=2u
@@ -22,8 +23,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=node}
 C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=BL}
 T {2u for 8 uA at sf_cold, 0.6u holds VPPE off} -80 62 0 0 0.2 0.2 {}
-N 20 0 100 0 {lab=GND}
-C {gnd.sym} 100 0 0 0 {name=l0 lab=GND}
+C {lab_pin.sym} 20 0 0 1 {name=l0 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MFG
 l=0.5u
 w=0.5u
@@ -64,4 +64,4 @@ C {lab_pin.sym} 840 -30 0 1 {name=l19 sig_type=std_logic lab=node}
 C {lab_pin.sym} 840 0 0 1 {name=l20 sig_type=std_logic lab=node}
 T {gate area returns the S1 kick at S3} 740 62 0 0 0.2 0.2 {}
 T {Source, drain and well of each fuse are the cell node, in an n-well of its own.} 230 -130 0 0 0.25 0.25 {}
-T {Substrate tie is the global ground} -100 110 0 0 0.2 0.2 {}
+T {Body on VSS, the substrate of the drawn column} -100 110 0 0 0.2 0.2 {}

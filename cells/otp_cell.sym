@@ -24,5 +24,8 @@ T {SLB} 55 24 0 1 0.2 0.2 {}
 L 4 80 50 60 50 {}
 B 5 77.5 47.5 82.5 52.5 {name=SLA dir=in}
 T {SLA} 55 44 0 1 0.2 0.2 {}
+L 4 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=VSS dir=inout}
+T {VSS} -55 44 0 0 0.2 0.2 {}
 T {@symname} -40 -35 0 0 0.3 0.3 {}
 T {@name} -40 75 0 0 0.2 0.2 {}

@@ -36,138 +36,117 @@ C {iopin.sym} -420 -85 0 0 {name=p28 lab=VPP}
 C {iopin.sym} -420 -60 0 0 {name=p29 lab=VSS}
 T {ARRAY} -150 -960 0 0 0.3 0.3 {}
 C {cells/otp_cell.sym} -100 -900 0 0 {name=xr0}
+C {lab_pin.sym} -180 -850 0 0 {name=lv0 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -890 0 0 {name=l30 sig_type=std_logic lab=WL0}
 C {lab_pin.sym} -180 -870 0 0 {name=l31 sig_type=std_logic lab=BL}
 C {lab_pin.sym} -20 -890 0 1 {name=l32 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} -20 -870 0 1 {name=l33 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} -20 -850 0 1 {name=l34 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 200 -900 0 0 {name=xr1}
+C {lab_pin.sym} 120 -850 0 0 {name=lv1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -890 0 0 {name=l35 sig_type=std_logic lab=WL1}
 C {lab_pin.sym} 120 -870 0 0 {name=l36 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 280 -890 0 1 {name=l37 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 280 -870 0 1 {name=l38 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 280 -850 0 1 {name=l39 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 500 -900 0 0 {name=xr2}
+C {lab_pin.sym} 420 -850 0 0 {name=lv2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -890 0 0 {name=l40 sig_type=std_logic lab=WL2}
 C {lab_pin.sym} 420 -870 0 0 {name=l41 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 580 -890 0 1 {name=l42 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 580 -870 0 1 {name=l43 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 580 -850 0 1 {name=l44 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 800 -900 0 0 {name=xr3}
+C {lab_pin.sym} 720 -850 0 0 {name=lv3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -890 0 0 {name=l45 sig_type=std_logic lab=WL3}
 C {lab_pin.sym} 720 -870 0 0 {name=l46 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 880 -890 0 1 {name=l47 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 880 -870 0 1 {name=l48 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 880 -850 0 1 {name=l49 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} -100 -770 0 0 {name=xr4}
+C {lab_pin.sym} -180 -720 0 0 {name=lv4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -760 0 0 {name=l50 sig_type=std_logic lab=WL4}
 C {lab_pin.sym} -180 -740 0 0 {name=l51 sig_type=std_logic lab=BL}
 C {lab_pin.sym} -20 -760 0 1 {name=l52 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} -20 -740 0 1 {name=l53 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} -20 -720 0 1 {name=l54 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 200 -770 0 0 {name=xr5}
+C {lab_pin.sym} 120 -720 0 0 {name=lv5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -760 0 0 {name=l55 sig_type=std_logic lab=WL5}
 C {lab_pin.sym} 120 -740 0 0 {name=l56 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 280 -760 0 1 {name=l57 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 280 -740 0 1 {name=l58 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 280 -720 0 1 {name=l59 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 500 -770 0 0 {name=xr6}
+C {lab_pin.sym} 420 -720 0 0 {name=lv6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -760 0 0 {name=l60 sig_type=std_logic lab=WL6}
 C {lab_pin.sym} 420 -740 0 0 {name=l61 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 580 -760 0 1 {name=l62 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 580 -740 0 1 {name=l63 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 580 -720 0 1 {name=l64 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 800 -770 0 0 {name=xr7}
+C {lab_pin.sym} 720 -720 0 0 {name=lv7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -760 0 0 {name=l65 sig_type=std_logic lab=WL7}
 C {lab_pin.sym} 720 -740 0 0 {name=l66 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 880 -760 0 1 {name=l67 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 880 -740 0 1 {name=l68 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 880 -720 0 1 {name=l69 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} -100 -640 0 0 {name=xr8}
+C {lab_pin.sym} -180 -590 0 0 {name=lv8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -630 0 0 {name=l70 sig_type=std_logic lab=WL8}
 C {lab_pin.sym} -180 -610 0 0 {name=l71 sig_type=std_logic lab=BL}
 C {lab_pin.sym} -20 -630 0 1 {name=l72 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} -20 -610 0 1 {name=l73 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} -20 -590 0 1 {name=l74 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 200 -640 0 0 {name=xr9}
+C {lab_pin.sym} 120 -590 0 0 {name=lv9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -630 0 0 {name=l75 sig_type=std_logic lab=WL9}
 C {lab_pin.sym} 120 -610 0 0 {name=l76 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 280 -630 0 1 {name=l77 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 280 -610 0 1 {name=l78 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 280 -590 0 1 {name=l79 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 500 -640 0 0 {name=xr10}
+C {lab_pin.sym} 420 -590 0 0 {name=lv10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -630 0 0 {name=l80 sig_type=std_logic lab=WL10}
 C {lab_pin.sym} 420 -610 0 0 {name=l81 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 580 -630 0 1 {name=l82 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 580 -610 0 1 {name=l83 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 580 -590 0 1 {name=l84 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 800 -640 0 0 {name=xr11}
+C {lab_pin.sym} 720 -590 0 0 {name=lv11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -630 0 0 {name=l85 sig_type=std_logic lab=WL11}
 C {lab_pin.sym} 720 -610 0 0 {name=l86 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 880 -630 0 1 {name=l87 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 880 -610 0 1 {name=l88 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 880 -590 0 1 {name=l89 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} -100 -510 0 0 {name=xr12}
+C {lab_pin.sym} -180 -460 0 0 {name=lv12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -500 0 0 {name=l90 sig_type=std_logic lab=WL12}
 C {lab_pin.sym} -180 -480 0 0 {name=l91 sig_type=std_logic lab=BL}
 C {lab_pin.sym} -20 -500 0 1 {name=l92 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} -20 -480 0 1 {name=l93 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} -20 -460 0 1 {name=l94 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 200 -510 0 0 {name=xr13}
+C {lab_pin.sym} 120 -460 0 0 {name=lv13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -500 0 0 {name=l95 sig_type=std_logic lab=WL13}
 C {lab_pin.sym} 120 -480 0 0 {name=l96 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 280 -500 0 1 {name=l97 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 280 -480 0 1 {name=l98 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 280 -460 0 1 {name=l99 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 500 -510 0 0 {name=xr14}
+C {lab_pin.sym} 420 -460 0 0 {name=lv14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -500 0 0 {name=l100 sig_type=std_logic lab=WL14}
 C {lab_pin.sym} 420 -480 0 0 {name=l101 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 580 -500 0 1 {name=l102 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 580 -480 0 1 {name=l103 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 580 -460 0 1 {name=l104 sig_type=std_logic lab=SLA}
 C {cells/otp_cell.sym} 800 -510 0 0 {name=xr15}
+C {lab_pin.sym} 720 -460 0 0 {name=lv15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -500 0 0 {name=l105 sig_type=std_logic lab=WL15}
 C {lab_pin.sym} 720 -480 0 0 {name=l106 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 880 -500 0 1 {name=l107 sig_type=std_logic lab=SLG}
 C {lab_pin.sym} 880 -480 0 1 {name=l108 sig_type=std_logic lab=SLB}
 C {lab_pin.sym} 880 -460 0 1 {name=l109 sig_type=std_logic lab=SLA}
-T {WIRE LOADS} 1150 -960 0 0 0.3 0.3 {}
-T {Wire loads are estimates until the column is drawn.} 1150 -925 0 0 0.2 0.2 {}
-C {capa.sym} 1180 -830 0 0 {name=CwBL
-m=1
-value=18f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1180 -860 0 0 {name=l110 sig_type=std_logic lab=BL}
-C {lab_pin.sym} 1180 -800 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {capa.sym} 1290 -830 0 0 {name=CwDL
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1290 -860 0 0 {name=l112 sig_type=std_logic lab=DLINE}
-C {lab_pin.sym} 1290 -800 0 0 {name=l113 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 -830 0 0 {name=CwSLG
-m=1
-value=18f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1400 -860 0 0 {name=l114 sig_type=std_logic lab=SLG}
-C {lab_pin.sym} 1400 -800 0 0 {name=l115 sig_type=std_logic lab=VSS}
-C {capa.sym} 1510 -830 0 0 {name=CwSLB
-m=1
-value=18f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1510 -860 0 0 {name=l116 sig_type=std_logic lab=SLB}
-C {lab_pin.sym} 1510 -800 0 0 {name=l117 sig_type=std_logic lab=VSS}
-C {capa.sym} 1620 -830 0 0 {name=CwSLA
-m=1
-value=18f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1620 -860 0 0 {name=l118 sig_type=std_logic lab=SLA}
-C {lab_pin.sym} 1620 -800 0 0 {name=l119 sig_type=std_logic lab=VSS}
 T {PRECHARGE, ISOLATION AND LOAD} -150 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -230 0 0 {name=MPRE
 l=0.5u
