@@ -16,6 +16,6 @@ The first floorplan of the foot had three kinds of violation in Magic's full DRC
 
 ## Fix
 
-- The lower VDD rail moved up by 0.1 um and everything from the load row up moved by 0.45 um, which leaves 0.36 um and more between every PFET gate and a tie.
+- The lower VDD rail moved up by 0.1 um, the load row by 0.15 um, the upper VDD rail by 0.35 um and the sense row with everything above it by 0.45 um. Every PFET gate is now 0.35 um or more from a tie.
 - The load takes polycov 20, which keeps its gate contact near the middle of the gate.
 - Vias on small contacts get a Metal1 pad grown by 0.1 um away from the gate (via1_pad in the script).
