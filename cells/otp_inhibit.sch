@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 220 320 0 1 {name=l3 sig_type=std_logic lab=inhenb}
 C {devices/lab_pin.sym} 350 260 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {hv on VDD, low leakage} 140 340 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 260 0 0 {name=MNINH
-l=0.45u
-w=0.5u
+l=2u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -42,7 +42,7 @@ N 700 260 830 260 {lab=VSS}
 C {devices/lab_pin.sym} 700 200 0 1 {name=l6 sig_type=std_logic lab=inhenb}
 C {devices/lab_pin.sym} 700 320 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 830 260 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {hv on VDD, low leakage} 620 340 0 0 0.2 0.2 {layer=8}
+T {slow fall, no kick below VSS} 620 340 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 260 0 0 {name=MNLS1
 l=0.6u
 w=2u
@@ -51,7 +51,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 260 0 0 {name=l9 sig_type=std_logic lab=INHEN}
+C {devices/lab_pin.sym} 1140 260 0 0 {name=l9 sig_type=std_logic lab=inhend}
 N 1180 230 1180 200 {lab=enhb}
 N 1180 290 1180 320 {lab=VSS}
 N 1180 260 1310 260 {lab=VSS}
@@ -495,3 +495,67 @@ N 2600 1850 2600 1880 {lab=VSS}
 C {devices/lab_pin.sym} 2600 1760 0 0 {name=l93 sig_type=std_logic lab=VI}
 C {devices/lab_pin.sym} 2600 1880 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {VI route to the drivers} 2540 1900 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3080 260 0 0 {name=MPINHD
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 260 0 0 {name=l95 sig_type=std_logic lab=inhenf}
+N 3100 230 3100 200 {lab=VDD}
+N 3100 290 3100 320 {lab=inhend}
+N 3100 260 3230 260 {lab=VDD}
+C {devices/lab_pin.sym} 3100 200 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3100 320 0 1 {name=l97 sig_type=std_logic lab=inhend}
+C {devices/lab_pin.sym} 3230 260 0 1 {name=l98 sig_type=std_logic lab=VDD}
+T {fast rise} 3020 340 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3560 260 0 0 {name=MNINHD
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3540 260 0 0 {name=l99 sig_type=std_logic lab=inhenf}
+N 3580 230 3580 200 {lab=inhend}
+N 3580 290 3580 320 {lab=VSS}
+N 3580 260 3710 260 {lab=VSS}
+C {devices/lab_pin.sym} 3580 200 0 1 {name=l100 sig_type=std_logic lab=inhend}
+C {devices/lab_pin.sym} 3580 320 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3710 260 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {slow fall, no kick below VSS} 3500 340 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4040 260 0 0 {name=MPINHF
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 260 0 0 {name=l103 sig_type=std_logic lab=INHEN}
+N 4060 230 4060 200 {lab=VDD}
+N 4060 290 4060 320 {lab=inhenf}
+N 4060 260 4190 260 {lab=VDD}
+C {devices/lab_pin.sym} 4060 200 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4060 320 0 1 {name=l105 sig_type=std_logic lab=inhenf}
+C {devices/lab_pin.sym} 4190 260 0 1 {name=l106 sig_type=std_logic lab=VDD}
+T {hv on VDD} 3980 340 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4520 260 0 0 {name=MNINHF
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4500 260 0 0 {name=l107 sig_type=std_logic lab=INHEN}
+N 4540 230 4540 200 {lab=inhenf}
+N 4540 290 4540 320 {lab=VSS}
+N 4540 260 4670 260 {lab=VSS}
+C {devices/lab_pin.sym} 4540 200 0 1 {name=l108 sig_type=std_logic lab=inhenf}
+C {devices/lab_pin.sym} 4540 320 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4670 260 0 1 {name=l110 sig_type=std_logic lab=VSS}
+T {hv on VDD} 4460 340 0 0 0.2 0.2 {layer=8}

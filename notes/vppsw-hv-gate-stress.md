@@ -1,0 +1,29 @@
+# sg13_hv gate stress in the VPP switch and the inhibit
+
+## Failure
+
+The program bench printed hv_gate_max_v of 4.41 V at sf_cold and 4.06 V at ff_hot, both at VPPE 3.46 V, against 3.56 V (VPPE plus 0.1 V, held for 1 ns). The program run at sf_cold and VPPE 3.46 V (signoff sim, schematic, sequencer in Icarus) gave these pairs above 3.56 V outside the word-line and column drivers.
+
+| Pair | Held | When |
+|---|---|---|
+| ref against his, gate and drain of MPHDET | 4.41 V | VPP steps from VDD to VPPE in P1 |
+| hisb against hi_1, gate and source of MPHI1 | 4.34 V | the VPPE leg turns on |
+| enhb against VPPE in otp_inhibit | 3.78 V | INHEN falls in P4 |
+| enhb against VPPE in otp_vppsw | 3.70 V | PGMEN falls in P5 |
+| nph against VPPE | 3.57 V | RSTB rises |
+
+## Cause
+
+- The VPPE leg takes VPP from VDD to VPPE in about 2 ns. The gate of the VPP_HI detector (MPHDET, 2 um by 2 um) couples that step into ref, which only the 0.3 um by 4 um bias sink pulls back, so ref sat above VPPE for tens of nanoseconds.
+- The status NOR had hisb on its top PMOS and gppe on the one below. While gppe fell from VPPE to 0 both were off, and the falling gate pulled their middle node to -0.88 V.
+- In both VDD-to-VPPE shifters the NMOS that turns off was driven straight from the input, and it turned off before the other side had switched. Its gate charge pulled its drain 0.56 V below VSS, and the 0.3 um by 2 um latch PMOS took more than 1 ns to lift it.
+- The 10 um long hold device on nph injects its gate charge into nph when hold falls.
+
+## Fix
+
+- A 12 um by 12 um MIM capacitor (CREF) holds ref to VPPE. A Miller capacitor of 0.5 pF from VPP to gppe, which we tried first, slowed the VPP rise to 15 ns, but it coupled the VDD leg's step at the end of program and the load steps of P2 back into gppe (3.72 V). We took it out.
+- The status NOR now takes the input that moves first on its top device (gppe for VPP_HI, far for VPP_LO), and a 4 um by 4 um MIM capacitor to VDD holds each middle node (CHI1, CLO1).
+- Each shifter input NMOS now turns on with its input and off late and slowly. The NMOS of the inverter that drives the turning-off side is 0.3 um by 2 um, so that side is still held at VSS while the other side switches (MNPGM, MNPGD and MNINH, MNINHD), and the direct side goes through one more inverter (MPPGF and MNPGF, MPINHF and MNINHF).
+- The hold device on nph is 2 um long.
+
+In a block bench of otp_vppsw with 1 pF on VPP (not committed) ref stayed below 3.36 V at sf_cold and 3.48 V at ff_hot, hi_1 above 0.32 V, and enh and enhb above -0.08 V. VPP_HI came 80 ns later at sf_cold, since ref now settles through the larger capacitance. The program bench at VPPE 3.46 V then gave hv_gate_max_v of 3.51 V at ff_hot, with nph against VPPE (3.507 V) the largest pair of the VPP switch, and 3.716 V at sf_cold, where every pair above 3.56 V lies in the word-line drivers and the column drivers. At tt and VPPE 3.14 V it gave 3.29 V (signoff sim, one run each, schematic with the sequencer in Icarus).
