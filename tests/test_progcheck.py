@@ -42,7 +42,7 @@ def timing(sequence=SEQUENCE):
 
 
 def node(row, column):
-    return "xdut.xcol%d.xr%d.node" % (column, row)
+    return "xdut.xcol%d.xr%d_node" % (column, row)
 
 
 def bench_waves(order="first", sequence=SEQUENCE):
@@ -61,6 +61,13 @@ def bench_waves(order="first", sequence=SEQUENCE):
         add("xdut.sink", s4[k], s5[k] + PERIOD, VDD)
         add("xdut.slhi", s3[k], s5[k], VDD)
     add("busy", edge, edge + 110 * PERIOD, VDD)
+
+    # all word lines on in P2 and in each S6, off from each S1
+    s1 = [t - 2 * PERIOD for t in s3]
+    add("xdut.allwl", s1[0] - 4 * PERIOD, s1[0], VDD)
+    for k in range(1, 4):
+        add("xdut.allwl", s5[k - 1] + 3 * PERIOD, s1[k], VDD)
+    add("xdut.allwl", s5[3] + 3 * PERIOD, s5[3] + 5 * PERIOD, VDD)
 
     # the programming lines rise in S3 and every other node of their columns sits at VI
     for column, fuse in zip(PROGRAMMING, "gbag"):
@@ -106,6 +113,9 @@ def bench_waves(order="first", sequence=SEQUENCE):
     add("xdut.vi", s3[2] + 0.5 * PERIOD, s3[2] + 0.5 * PERIOD + 20 * NS, -0.050)
     add("xdut.vi", s5[3] + 7 * PERIOD, s5[3] + 7 * PERIOD + 20 * NS, 0.040)
     add("xdut.vi", edge - 2 * PERIOD, edge - 2 * PERIOD + 20 * NS, -0.100)
+    edges = [s1[1], s1[3]]
+    add("xdut.vi", edges[low] - 5 * NS, edges[low] + 5 * NS, 0.012, ramp=1 * NS)
+    add("xdut.vi", edges[high] - 5 * NS, edges[high] + 5 * NS, -0.017, ramp=1 * NS)
 
     # floating nodes at the start of S4, and a larger step in the middle of a pulse
     raised = [(node(9, 1), s4[1]), (node(8, 0), s4[0])]
@@ -120,8 +130,16 @@ def bench_waves(order="first", sequence=SEQUENCE):
 EXPECTED = {
     "selected_min_v": 3.12, "selected_fuses": 3, "unselected_max_v": 2.2, "unselected_peak_v": 2.6,
     "lv_max_v": 1.32, "lv_peak_v": 1.5, "hv_gate_max_v": 3.4, "vi_rise_mv": 15.0, "vi_dip_mv": 30.0,
-    "node_s4_min_mv": -12.0, "node_s4_max_mv": 250.0,
+    "node_s4_min_mv": -12.0, "node_s4_max_mv": 250.0, "vi_s1_high_mv": 12.0, "vi_s1_low_mv": -17.0,
 }
+# VI against VPPE/2 at the S1 edge of each pulse, in each order
+S1_OFFSETS = {"first": [0.0, 12.0, 0.0, -17.0], "last": [0.0, -17.0, 0.0, 12.0]}
+
+
+def expected(order="first"):
+    figures = dict(EXPECTED)
+    figures.update({"vi_s1_%d_mv" % (k + 1): value for k, value in enumerate(S1_OFFSETS[order])})
+    return {name: pytest.approx(value, abs=3e-4) for name, value in figures.items()}
 
 
 def saved(path):
@@ -178,7 +196,7 @@ def test_every_figure_of_a_planted_run(bench, tmp_path, capsys, write_raw, order
     raw = write_bench_raw(tmp_path / "program.raw", saved(bench / "save.spice"), bench_waves(order), write_raw)
     code, figures, err = check(capsys, raw, bench)
     assert code == 0, err
-    assert figures == {name: pytest.approx(value, abs=3e-4) for name, value in EXPECTED.items()}
+    assert figures == expected(order)
 
 
 def test_period_is_that_of_the_operation(bench, tmp_path, capsys, write_raw):
@@ -188,7 +206,7 @@ def test_period_is_that_of_the_operation(bench, tmp_path, capsys, write_raw):
                           write_raw, sequence=mixed)
     code, figures, err = check(capsys, raw, bench, sequence=mixed)
     assert code == 0, err
-    assert figures == {name: pytest.approx(value, abs=3e-4) for name, value in EXPECTED.items()}
+    assert figures == expected()
 
 
 def test_vdd_from_the_environment(bench, tmp_path, capsys, write_raw, monkeypatch):
@@ -234,6 +252,8 @@ def shift(waves, net, delay):
     (lambda waves: dict(waves, **{"xdut.slhi": [0.0, []]}), "found 0 SLHI pulses"),
     (lambda waves: dict(waves, busy=[VDD, []]), "BUSY is still high"),
     (lambda waves: shift(waves, "xdut.slhi", 20 * PERIOD), "is not inside an SLHI pulse"),
+    (lambda waves: drop(waves, "xdut.allwl", 2), "no ALLWL fall two cycles before"),
+    (lambda waves: shift(waves, "xdut.allwl", -PERIOD), "no ALLWL fall two cycles before"),
 ])
 def test_wrong_controls_fail(bench, tmp_path, capsys, write_raw, change, message):
     waves = change(bench_waves())
@@ -322,8 +342,8 @@ def test_device_map_of_the_stand_in_macro(bench):
     assert ["xdut.hvh", "xdut.hvd", "xdut.vpp"] in mapping["hv"]
     assert ["xdut.wl9", node(9, 6), "xdut.bl6"] in mapping["hv"]
     assert len(mapping["hv"]) == 128 + 2 * 8 + 2
-    assert mapping["signals"] == {"sink": "xdut.sink", "slhi": "xdut.slhi", "lvi": "xdut.lvi", "vi": "xdut.vi",
-                                  "vpp": "xdut.vpp", "vppe": "vppe", "vdd": "vdd", "busy": "busy"}
+    assert mapping["signals"] == {"sink": "xdut.sink", "slhi": "xdut.slhi", "allwl": "xdut.allwl", "lvi": "xdut.lvi",
+                                  "vi": "xdut.vi", "vpp": "xdut.vpp", "vppe": "vppe", "vdd": "vdd", "busy": "busy"}
 
 
 def test_save_list_holds_every_checked_net(bench):
@@ -362,10 +382,12 @@ def test_bad_netlists_fail(bench, tmp_path, capsys, part, edits, message):
 def test_fuse_with_its_drain_apart_fails(bench, tmp_path, capsys):
     array = tmp_path / "array.spice"
     text = (bench / "array.spice").read_text()
-    array.write_text(text.replace("XMFB node SLB node node", "XMFB node SLB BL node", 1))
+    old = "XFUSE0B xr0_node SLB xr0_node xr0_node"
+    assert old in text
+    array.write_text(text.replace(old, "XFUSE0B xr0_node SLB BL xr0_node", 1))
     code = savelist.main([str(TOP), str(array), "--harness", str(HARNESS), "--out", str(tmp_path / "save.spice"),
                           "--map", str(tmp_path / "map.json")])
-    assert code == 1 and "source, drain and well apart" in capsys.readouterr().err
+    assert code == 1 and "source and drain apart" in capsys.readouterr().err
 
 
 def test_missing_netlist_fails(tmp_path, capsys):

@@ -31,6 +31,13 @@ def intervals(time, wave, level):
     return out
 
 
+def falling(time, wave, level):
+    """Times at which wave falls through level, interpolated."""
+    above = wave > level
+    edges = numpy.flatnonzero(above[:-1] & ~above[1:])
+    return [time[e] + (level - wave[e]) * (time[e + 1] - time[e]) / (wave[e + 1] - wave[e]) for e in edges]
+
+
 def vector(vectors, net):
     if net == '0':
         return numpy.zeros_like(vectors['time'])
@@ -149,6 +156,25 @@ def evaluate(vectors, mapping, fuses, operation, period, vdd):
         dip = max(dip, reference - float(numpy.min(cut[1])))
     result['vi_rise_mv'] = 1000 * rise
     result['vi_dip_mv'] = 1000 * dip
+
+    # VI AT EACH S1
+    # S1 starts where ALLWL falls for the last time before the S3 of its pulse, two cycles
+    # ahead. VI is taken against VPPE/2 at that edge.
+    allwl = vector(vectors, signals['allwl'])
+    vppe = vector(vectors, signals['vppe'])
+    falls = falling(time, allwl, vdd / 2)
+    offsets = []
+    for number, (high_start, _) in enumerate(highs, 1):
+        before = [t for t in falls if start <= t < high_start]
+        if not before or not 1.5 * period < high_start - before[-1] < 2.5 * period:
+            raise CheckError('no ALLWL fall two cycles before the SLHI pulse at %.4g s' % high_start)
+        edge_s1 = before[-1]
+        offset = numpy.interp(edge_s1, time, vi) - numpy.interp(edge_s1, time, vppe) / 2
+        result['vi_s1_%d_mv' % number] = 1000 * offset
+        offsets.append(offset)
+    result['vi_s1_high_mv'] = 1000 * max(offsets)
+    result['vi_s1_low_mv'] = 1000 * min(offsets)
+
     floating = [f['node'] for f in mapping['fuses'] if f['row'] != row and f['column'] in chosen
                 and f['type'] == 'G' and fuses[f['row']][f['column']] == '11']
     if floating:

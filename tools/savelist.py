@@ -8,8 +8,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import flatten  # noqa: E402
 
-FUSE = re.compile(r'xdut\.xcol(\d+)\.xr(\d+)\.(?:xmf|rmf)([gba])$')
-SIGNALS = ['sink', 'slhi', 'lvi', 'vi', 'vpp', 'vppe', 'vdd', 'busy']
+FUSE = re.compile(r'xdut\.xcol(\d+)\.[xr]fuse(\d+)([gba])$')
+SIGNALS = ['sink', 'slhi', 'allwl', 'lvi', 'vi', 'vpp', 'vppe', 'vdd', 'busy']
+INNER = ('sink', 'slhi', 'allwl', 'lvi', 'vi', 'vpp')
 
 
 def harness_nets(text):
@@ -32,8 +33,8 @@ def device_map(devices):
             column, row, kind = int(fuse.group(1)), int(fuse.group(2)), fuse.group(3).upper()
             if model == 'sg13_lv_pmos':
                 line, node, intact = nets[1], nets[0], True
-                if not nets[0] == nets[2] == nets[3]:
-                    raise flatten.NetlistError('fuse %s has source, drain and well apart' % path)
+                if nets[0].split('__')[0] != nets[2].split('__')[0]:
+                    raise flatten.NetlistError('fuse %s has its source and drain apart' % path)
             elif model == 'r':
                 line, node, intact = nets[0], nets[1], False
             else:
@@ -48,8 +49,7 @@ def device_map(devices):
         raise flatten.NetlistError('found %d fuses, expected 384' % len(fuses))
     return {'lv': sorted(lv), 'hv': sorted(hv),
             'fuses': sorted(fuses, key=lambda f: (f['row'], f['column'], f['type'])),
-            'signals': {name: ('xdut.' + name if name in ('sink', 'slhi', 'lvi', 'vi', 'vpp') else name)
-                        for name in SIGNALS}}
+            'signals': {name: ('xdut.' + name if name in INNER else name) for name in SIGNALS}}
 
 
 def nets_of(mapping):
