@@ -6,18 +6,13 @@ export TMPDIR := /tmp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON := build/venv/bin/python
 CELLS := otp_cell otp_column otp_coldrv otp_wldrv otp_rowdec otp_vppsw otp_inhibit
-PATTERNS := read program program_full wr margin
-SEQUENCES := iread standby program program_full wr_program wr_read
 
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
-ARRAYS := $(addprefix build/array/,$(addsuffix .spice,$(PATTERNS)))
-STIMULI := $(addprefix build/stim/,$(addsuffix .spice,$(SEQUENCES)))
-SAVES := build/save/program.spice build/save/program_full.spice
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists seq arrays stimuli saves venv test signoff read clean
+.PHONY: all netlists seq venv test signoff read iread-full clean
 
-all: netlists seq arrays stimuli saves venv
+all: netlists seq venv
 
 # PYTHON ENVIRONMENT
 venv: build/venv/.done
@@ -51,23 +46,6 @@ build/seq/otp_seq.vvp: build/seq/otp_seq.v
 build/seq/otp_seq_cosim.spice: spice/otp_seq_cosim.spice.in build/seq/otp_seq.vvp
 	sed 's#@VVP@#$(CURDIR)/build/seq/otp_seq.vvp#' $< > $@
 
-# BENCH INPUTS
-arrays: $(ARRAYS)
-build/array/%.spice: tests/cases/%.pat build/xschem/otp_column.spice tools/pattern.py
-	@mkdir -p build/array
-	python3 tools/pattern.py --column build/xschem/otp_column.spice --pattern $< --out $@
-stimuli: $(STIMULI)
-build/stim/%.spice: tests/cases/%.seq tools/stim.py
-	@mkdir -p build/stim
-	python3 tools/stim.py $< --out $@
-
-saves: $(SAVES)
-build/save/%.spice: build/array/%.spice $(NETLISTS) build/seq/otp_seq_cosim.spice spice/hulotp.spice \
-		benches/harness.spice tools/savelist.py tools/flatten.py
-	@mkdir -p build/save
-	python3 tools/savelist.py spice/hulotp.spice $(NETLISTS) build/seq/otp_seq_cosim.spice $< \
-		--harness benches/harness.spice --out $@ --map build/save/$*.json
-
 # CHECKS
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -78,6 +56,11 @@ signoff: all
 # One read of the whole macro at the typical corner, as a first look.
 read: all
 	signoff sim signoff/hulotp.toml read --corner tt
+
+# The read current over the whole 4 us at the typical corner, beside the segmented iread
+# bench. It takes several hours on one thread and is not part of CI.
+iread-full: all
+	signoff sim signoff/hulotp.toml iread_full --corner tt
 
 clean:
 	rm -rf build

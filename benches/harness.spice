@@ -1,5 +1,6 @@
-* Supplies, the macro and the host loads of every whole-macro bench. Each deck includes
-* the sequencer, as kit cells at transistor level or as its gate netlist in Icarus.
+* Supplies, the macro and the host loads of every whole-macro bench. The bench tools add
+* the sequencer, as kit cells at transistor level or as its gate netlist in Icarus, and
+* the array of the bench's pattern.
 .include spice/hulotp.spice
 
 * SUPPLIES

@@ -1,9 +1,4 @@
 hulotp standby current after a read, clock stopped
-.include benches/harness.spice
-.include build/seq/otp_seq.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include build/array/read.spice
-.include build/stim/standby.spice
 * Reltol 1e-4, since at 1e-3 the kit cells stopped two of five reads of the write and read
 * bench at a clock edge, and any error voids a deck run.
 .option reltol=1e-4

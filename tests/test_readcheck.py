@@ -12,11 +12,12 @@ SEQUENCE = CASES / "readcheck.seq"
 VDD = 1.2
 NS = 1e-9
 
-# Crossing times of the DOUT bits after the READ 50 % edge, in ns, for word 4 (0x5a from 0x00)
-# and then word 3 (0xa5). The slowest bit is in the second read, then in the first.
-SLOW_SECOND = ({1: 24.0, 3: 22.0, 4: 21.0, 6: 20.0},
+# Crossing times of the DOUT bits after the READ 50 % edge, in ns, for word 4 (0x5a from its
+# complement 0xa5, where the bench starts the output latch) and then word 3 (0xa5). The slowest
+# bit is in the second read, then in the first.
+SLOW_SECOND = ({0: 20.5, 1: 24.0, 2: 21.5, 3: 22.0, 4: 21.0, 5: 22.5, 6: 20.0, 7: 23.0},
                {0: 23.0, 1: 21.0, 2: 21.0, 3: 21.0, 4: 21.0, 5: 21.0, 6: 21.0, 7: 25.5})
-SLOW_FIRST = ({1: 25.5, 3: 22.0, 4: 21.0, 6: 20.0},
+SLOW_FIRST = ({0: 20.5, 1: 25.5, 2: 21.5, 3: 22.0, 4: 21.0, 5: 22.5, 6: 20.0, 7: 23.0},
               {0: 23.0, 1: 21.0, 2: 21.0, 3: 21.0, 4: 21.0, 5: 21.0, 6: 21.0, 7: 24.0})
 
 
@@ -25,9 +26,10 @@ def requests():
     return [edge - 1.2 * NS for edge, _, _ in plan.reads], plan
 
 
-def data_file(path, crossings, glitches=(), stop=None):
+def data_file(path, crossings, glitches=(), stop=None, start=0xa5):
     """wrdata file of READ, BUSY and DOUT0 to DOUT7. crossings holds, for each read, the bits
-    that toggle and when (ns after READ), glitches holds (bit, rise, fall) in absolute ns."""
+    that toggle and when (ns after READ), glitches holds (bit, rise, fall) in absolute ns, and
+    start the word on DOUT before the first read."""
     starts, plan = requests()
     stop = plan.end if stop is None else stop
     corners = {"READ": [(t, VDD * level) for t, level in plan.points["READ"]] + [(plan.end, 0.0)],
@@ -36,7 +38,8 @@ def data_file(path, crossings, glitches=(), stop=None):
         corners["BUSY"] += [(edge, 0.0), (edge + 0.1 * NS, VDD), (edge + 25 * NS, VDD), (edge + 25.1 * NS, 0.0)]
     corners["BUSY"].append((plan.end, 0.0))
     for bit in range(8):
-        level, points = 0.0, [(0.0, 0.0)]
+        level = VDD * (start >> bit & 1)
+        points = [(0.0, level)]
         toggles = sorted(start + when * NS for start, read in zip(starts, crossings)
                          for b, when in read.items() if b == bit)
         for b, rise, fall in glitches:
@@ -175,11 +178,37 @@ def test_garbled_pattern(tmp_path, capsys):
     assert code == 1 and "need 8 codes" in err
 
 
-def test_no_bit_changes(tmp_path, capsys):
-    pattern = tmp_path / "zero.pat"
-    pattern.write_text("".join("row %d: %s\n" % (row, " ".join(["00"] * 8)) for row in range(16)))
-    code, figures, err = run(capsys, data_file(tmp_path / "read.txt", ({}, {})), "--vdd", str(VDD),
-                             pattern=pattern)
+# BLANK ARRAY
+
+def test_blank_array_is_timed_from_the_complement(tmp_path, capsys):
+    # every word is 0xff, and the output latch starts at 0x00
+    first = {bit: 20.0 + 0.25 * bit for bit in range(8)}
+    path = data_file(tmp_path / "read.txt", (first, {}), start=0x00)
+    code, figures, err = run(capsys, path, "--vdd", str(VDD), pattern=CASES / "blank.pat")
+    assert code == 0, err
+    assert figures == {"bit_errors": 0, "reads": 2, "access_ns": pytest.approx(21.75, abs=1e-3)}
+
+
+def test_output_not_at_the_complement_fails_after_the_bit_errors(tmp_path, capsys):
+    path = data_file(tmp_path / "read.txt", ({}, {}), start=0xff)
+    code, figures, err = run(capsys, path, "--vdd", str(VDD), pattern=CASES / "blank.pat")
+    assert code == 1
+    assert figures == {"bit_errors": 0, "reads": 2}
+    assert "DOUT0,1,2,3,4,5,6,7 did not start at the complement" in err
+
+
+def test_one_bit_not_at_the_complement_fails(tmp_path, capsys):
+    first = {bit: 20.0 for bit in range(8) if bit != 6}
+    path = data_file(tmp_path / "read.txt", (first, {}), start=0x40)
+    code, figures, err = run(capsys, path, "--vdd", str(VDD), pattern=CASES / "blank.pat")
+    assert code == 1 and "DOUT6 did not start" in err
+
+
+def test_no_bit_changes(tmp_path, capsys, monkeypatch):
+    # reached only if the start state were not checked
+    monkeypatch.setattr(readcheck, "start_state", lambda *args: [])
+    path = data_file(tmp_path / "read.txt", ({}, {}), start=0xff)
+    code, figures, err = run(capsys, path, "--vdd", str(VDD), pattern=CASES / "blank.pat")
     assert code == 1
     assert figures == {"bit_errors": 0, "reads": 2}
     assert "no access time" in err

@@ -11,6 +11,7 @@ import wr
 CASES = Path(__file__).resolve().parent / "cases"
 PATTERN = CASES / "wr_blow.pat"
 NS = 1e-9
+NODES = ["n%d_cell" % row for row in range(16)]    # node nets as the column netlist names them
 
 
 def pulse(start, width, height, ramp=0.1 * NS):
@@ -38,7 +39,7 @@ def run_vectors(lines=LINES):
         for fuse in "GBA":
             vectors["v(xdut.sl%s%d)" % (fuse.lower(), column)] = numpy.zeros_like(time)
         for row in range(16):
-            vectors["v(xdut.xcol%d.xr%d.node)" % (column, row)] = numpy.zeros_like(time)
+            vectors["v(xdut.xcol%d.%s)" % (column, NODES[row])] = numpy.zeros_like(time)
     for (row, column), waves in lines.items():
         for fuse, wave in waves.items():
             t, v = zip(*([(0.0, 0.0)] + wave + [(40 * NS, 0.0)]))
@@ -46,7 +47,7 @@ def run_vectors(lines=LINES):
             vectors["v(xdut.sl%s%d)" % (fuse.lower(), column)] = level
             for other in range(16):
                 if other != row:
-                    vectors["v(xdut.xcol%d.xr%d.node)" % (column, other)] = level / 2
+                    vectors["v(xdut.xcol%d.%s)" % (column, NODES[other])] = level / 2
     return vectors
 
 
@@ -56,7 +57,7 @@ def test_held_stress_blows_and_short_or_low_stress_does_not(tmp_path, write_raw)
     fuses = pattern.read_pattern(PATTERN)
     path = tmp_path / "program.raw"
     write_raw(path, run_vectors())
-    after, doubled = wr.blown_after(fuses, rawfile.read(path))
+    after, doubled = wr.blown_after(fuses, rawfile.read(path), NODES)
     changed = {(row, column): after[row][column] for row in range(16) for column in range(8)
                if after[row][column] != fuses[row][column]}
     assert changed == {(3, 2): "10", (10, 3): "00"}
@@ -67,7 +68,7 @@ def test_held_stress_blows_and_short_or_low_stress_does_not(tmp_path, write_raw)
 @pytest.mark.parametrize("fuse, code", [("G", "00"), ("B", "01"), ("A", "10")])
 def test_each_line_blows_its_own_type(fuse, code):
     fuses = [["11"] * 8 for _ in range(16)]
-    after, doubled = wr.blown_after(fuses, run_vectors({(14, 4): {fuse: pulse(5, 2, 3.05)}}))
+    after, doubled = wr.blown_after(fuses, run_vectors({(14, 4): {fuse: pulse(5, 2, 3.05)}}), NODES)
     assert after[14][4] == code and doubled == []
     assert sum(row.count("11") for row in after) == 127
 
@@ -75,16 +76,46 @@ def test_each_line_blows_its_own_type(fuse, code):
 def test_threshold_and_hold_are_arguments():
     fuses = [["11"] * 8 for _ in range(16)]
     vectors = run_vectors({(2, 3): {"B": pulse(5, 2, 2.5)}})
-    assert wr.blown_after(fuses, vectors)[0][2][3] == "11"
-    assert wr.blown_after(fuses, vectors, volts=2.4)[0][2][3] == "01"
-    assert wr.blown_after(fuses, vectors, volts=2.4, hold=3 * NS)[0][2][3] == "11"
+    assert wr.blown_after(fuses, vectors, NODES)[0][2][3] == "11"
+    assert wr.blown_after(fuses, vectors, NODES, volts=2.4)[0][2][3] == "01"
+    assert wr.blown_after(fuses, vectors, NODES, volts=2.4, hold=3 * NS)[0][2][3] == "11"
 
 
 def test_missing_vector_fails():
     vectors = run_vectors()
     del vectors["v(xdut.slb4)"]
     with pytest.raises(wr.WriteReadError, match="slb4"):
-        wr.blown_after(pattern.read_pattern(PATTERN), vectors)
+        wr.blown_after(pattern.read_pattern(PATTERN), vectors, NODES)
+
+
+def test_node_names_come_from_the_column():
+    vectors = run_vectors()
+    del vectors["v(xdut.xcol2.%s)" % NODES[3]]
+    with pytest.raises(wr.WriteReadError, match="n3_cell"):
+        wr.blown_after(pattern.read_pattern(PATTERN), vectors, NODES)
+
+
+# START OF THE READ
+
+def test_output_latch_starts_at_the_complement_of_the_first_word():
+    # word 4 of the pattern is 0x5a, and DOUT is the inverse of SAOUT
+    card = wr.complement_start((CASES / "pattern_column.spice").read_text(),
+                               pattern.read_pattern(CASES / "readcheck.pat"), CASES / "readcheck.seq", 1.08)
+    levels = dict(word.split("=") for word in card.split()[1:])
+    assert card.split()[0] == ".ic"
+    assert levels == {"v(xdut.xcol%d.saout)" % bit: ("1.08" if 0x5a >> bit & 1 else "0") for bit in range(8)}
+
+
+def test_blank_array_starts_every_output_at_zero():
+    blank = pattern.read_pattern(CASES / "blank.pat")
+    card = wr.complement_start((CASES / "extracted_column.spice").read_text(), blank, CASES / "read.seq", 1.2)
+    assert card == ".ic " + " ".join("v(xdut.xcol%d.saout)=1.2" % bit for bit in range(8))
+
+
+def test_column_without_the_latch_net_fails():
+    text = (CASES / "extracted_column.spice").read_text().replace("SAOUT", "SOUT")
+    with pytest.raises(wr.WriteReadError, match="no net SAOUT"):
+        wr.complement_start(text, pattern.read_pattern(CASES / "blank.pat"), CASES / "read.seq", 1.2)
 
 
 # INTENDED PATTERN

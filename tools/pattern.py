@@ -195,6 +195,10 @@ class Column:
         self.nodes = self._nodes()
         self.fuses = self._fuses()
 
+    def nets(self):
+        """Every net of the flat column, pieces joined, lower case."""
+        return {base(net) for device in self.devices for net in device.nets}
+
     def _nodes(self):
         """The cell node of each row: the terminal other than BL of the access device gated by WLr."""
         nodes = []

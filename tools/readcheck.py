@@ -84,6 +84,16 @@ def check(time, waves, reads, words, vdd):
     return errors, access
 
 
+def start_state(time, waves, reads, words, vdd):
+    """Bits of DOUT that do not hold the complement of the first word read when its READ rises."""
+    edge, address, period = reads[0]
+    request = crossing(time, waves['READ'], vdd / 2, edge - period, edge, rising=True)
+    if request is None:
+        raise CheckError('no READ edge before the read of word %d at %.4g s' % (address, edge))
+    return [bit for bit in range(8) if (numpy.interp(request, time, waves['DOUT%d' % bit]) > vdd / 2)
+            == bool(words[address] >> bit & 1)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description='bit errors and access time of a read bench')
     parser.add_argument('--data', required=True, help='wrdata file of READ, BUSY and DOUT0 to DOUT7')
@@ -100,6 +110,7 @@ def main(argv=None):
         time, waves = load(args.data, SIGNALS)
         words = [pattern.word(fuses, a) for a in range(32)]
         errors, access = check(time, waves, plan.reads, words, vdd)
+        unset = start_state(time, waves, plan.reads, words, vdd)
     except KeyError:
         print('readcheck: no --vdd and no SIGNOFF_VDD', file=sys.stderr)
         return 1
@@ -108,6 +119,10 @@ def main(argv=None):
         return 1
     print('bit_errors = %d' % errors)
     print('reads = %d' % len(plan.reads))
+    if unset:
+        print('readcheck: DOUT%s did not start at the complement of the first word, so the first read '
+              'times no change on it' % ','.join(map(str, unset)), file=sys.stderr)
+        return 1
     if not access:
         print('readcheck: no DOUT bit changed, so no access time was measured', file=sys.stderr)
         return 1

@@ -17,7 +17,7 @@ def main(argv=None):
     parser.add_argument('--sequence', required=True, help='sequence of the reads')
     args = parser.parse_args(argv)
     try:
-        workdir, header, netlist, _ = wr.settings()
+        workdir, header, netlist, vdd = wr.settings()
     except KeyError as error:
         print('readrun: %s is not set' % error, file=sys.stderr)
         return 1
@@ -28,7 +28,7 @@ def main(argv=None):
         fuses = pattern.read_pattern(args.pattern)
         with open(netlist) as handle:
             column_netlist = handle.read()
-        data = wr.read_words(workdir, header, netlist, column_netlist, fuses, args.sequence)
+        data = wr.read_words(workdir, header, netlist, column_netlist, fuses, args.sequence, vdd)
     except (OSError, wr.WriteReadError, pattern.PatternError, stim.StimulusError) as error:
         print('readrun: %s' % error, file=sys.stderr)
         return 1

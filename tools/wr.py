@@ -23,13 +23,14 @@ class WriteReadError(Exception):
     pass
 
 
-def fuse_names(row, column):
-    """Raw-file names of a cell's node and of its three SLs."""
-    node = 'v(xdut.xcol%d.xr%d.node)' % (column, row)
+def fuse_names(nodes, row, column):
+    """Raw-file names of a cell's node and of its three SLs. nodes holds the node net of each row
+    inside the column."""
+    node = 'v(xdut.xcol%d.%s)' % (column, nodes[row].lower())
     return node, {fuse: 'v(xdut.sl%s%d)' % (fuse.lower(), column) for fuse in 'GBA'}
 
 
-def blown_after(fuses, vectors, volts=BLOW_VOLTS, hold=HOLD):
+def blown_after(fuses, vectors, nodes, volts=BLOW_VOLTS, hold=HOLD):
     """The pattern after a run: each intact fuse that held at least volts for hold seconds is blown.
     Returns the new pattern and the cells that would hold two blown fuses."""
     time = vectors['time']
@@ -37,7 +38,7 @@ def blown_after(fuses, vectors, volts=BLOW_VOLTS, hold=HOLD):
     doubled = []
     for row in range(pattern.ROWS):
         for column in range(pattern.COLUMNS):
-            node, lines = fuse_names(row, column)
+            node, lines = fuse_names(nodes, row, column)
             missing = [name for name in [node] + list(lines.values()) if name not in vectors]
             if missing:
                 raise WriteReadError('the run saved no %s' % ', '.join(missing))
@@ -77,10 +78,14 @@ PROG = os.path.splitext(os.path.basename(sys.argv[0]))[0]
 
 # The sequencer as its gate netlist in Icarus, or as kit cells at transistor level.
 SEQUENCER = {
-    'cosim': ['.include %s/build/seq/otp_seq_cosim.spice' % ROOT],
-    'cells': ['.include %s/build/seq/otp_seq.spice' % ROOT,
-              '.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'],
+    'cosim': ['%s/build/seq/otp_seq_cosim.spice' % ROOT],
+    'cells': ['%s/build/seq/otp_seq.spice' % ROOT,
+              '$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'],
 }
+
+
+def sequencer_files(form):
+    return [path.replace('$PDK_ROOT', os.environ['PDK_ROOT']) for path in SEQUENCER[form]]
 
 # A run that stops early with a timestep too small runs again in a fresh ngspice in the
 # next form. The stops are repeatable for a given netlist and form, and no one form ran
@@ -118,8 +123,9 @@ def ngspice(workdir, name, deck):
 
 
 def simulate(workdir, name, header, netlist, array_text, sequence, control, step='1n',
-             tries=PROGRAM_TRIES):
-    """Run one deck, trying each form in turn while a run stops early. Returns the form."""
+             tries=PROGRAM_TRIES, initial=()):
+    """Run one deck, trying each form in turn while a run stops early. Returns the form.
+    initial holds cards that go ahead of the analysis, such as .ic."""
     array_path = os.path.join(workdir, name + '_array.spice')
     with open(array_path, 'w') as handle:
         handle.write(array_text)
@@ -131,9 +137,9 @@ def simulate(workdir, name, header, netlist, array_text, sequence, control, step
             harness().replace('.include spice/', '.include %s/spice/' % ROOT)
                      .replace('.include build/', '.include %s/build/' % ROOT)]
     for index, (sequencer, reltol) in enumerate(tries):
-        deck = base + [line.replace('$PDK_ROOT', os.environ['PDK_ROOT']) for line in SEQUENCER[sequencer]]
-        deck += ['.include %s' % array_path, '.include %s' % stimulus_path,
-                 '.tran %s {tstop}' % step, '.control'] + control + ['.endc', '.end']
+        deck = base + ['.include %s' % path for path in sequencer_files(sequencer)]
+        deck += ['.include %s' % array_path, '.include %s' % stimulus_path] + list(initial)
+        deck += ['.tran %s {tstop}' % step, '.control'] + control + ['.endc', '.end']
         if reltol:
             deck = tighter(deck, reltol)
         code, log = ngspice(workdir, name if index == 0 else '%s_try%d' % (name, index + 1), deck)
@@ -158,11 +164,25 @@ def settings():
             float(os.environ['SIGNOFF_VDD']))
 
 
-def read_words(workdir, header, netlist, column_netlist, fuses, sequence):
+def complement_start(column_netlist, fuses, sequence, vdd):
+    """.ic card that starts the output latch of every column at the complement of the first word
+    read, so that every bit of that read changes and is timed, blank array included."""
+    if 'saout' not in pattern.Column(column_netlist).nets():
+        raise WriteReadError('otp_column has no net SAOUT, whose level sets the first DOUT')
+    first = stim.schedule(sequence).reads[0][1]
+    data = pattern.word(fuses, first)
+    # DOUT is the inverse of SAOUT, so SAOUT starts at the bit itself.
+    return '.ic ' + ' '.join('v(xdut.xcol%d.saout)=%g' % (bit, vdd if data >> bit & 1 else 0)
+                             for bit in range(pattern.COLUMNS))
+
+
+def read_words(workdir, header, netlist, column_netlist, fuses, sequence, vdd):
     """Read the words of a fuse pattern with the whole macro. Returns the wrdata file."""
     signals = ' '.join('v(%s)' % name.lower() for name in readcheck.SIGNALS)
+    start = complement_start(column_netlist, fuses, sequence, vdd)
     simulate(workdir, 'read', header, netlist, pattern.generate(column_netlist, fuses, 'hulotp', '10k'),
-             sequence, ['save ' + signals, 'run', 'wrdata read.txt ' + signals], tries=READ_TRIES)
+             sequence, ['save ' + signals, 'run', 'wrdata read.txt ' + signals], tries=READ_TRIES,
+             initial=[start])
     return os.path.join(workdir, 'read.txt')
 
 
@@ -185,11 +205,12 @@ def main(argv=None):
             raise WriteReadError('need program operations and reads')
         with open(netlist) as handle:
             column_netlist = handle.read()
+        nodes = pattern.Column(column_netlist).nodes
 
         saves = ['v(busy)']
         for row in range(pattern.ROWS):
             for column in range(pattern.COLUMNS):
-                node, lines = fuse_names(row, column)
+                node, lines = fuse_names(nodes, row, column)
                 saves.append(node)
                 if row == 0:
                     saves += list(lines.values())
@@ -197,13 +218,17 @@ def main(argv=None):
                  args.program, ['save ' + ' '.join(saves), 'run', 'write program.raw'], step='10n')
         run = rawfile.read(os.path.join(workdir, 'program.raw'))
         check_done(run, programs, vdd)
-        after, doubled = blown_after(fuses, run)
+        after, doubled = blown_after(fuses, run, nodes)
 
-        data = read_words(workdir, header, netlist, column_netlist, after, args.read)
+        data = read_words(workdir, header, netlist, column_netlist, after, args.read, vdd)
         time, traces = readcheck.load(data, readcheck.SIGNALS)
         goal = intended(fuses, programs)
         words = [pattern.word(goal, address) for address in range(32)]
         errors, access = readcheck.check(time, traces, reads, words, vdd)
+        unset = readcheck.start_state(time, traces, reads, [pattern.word(after, a) for a in range(32)], vdd)
+        if unset:
+            raise WriteReadError('DOUT%s did not start at the complement of the first word read'
+                                 % ','.join(map(str, unset)))
     except (OSError, WriteReadError, pattern.PatternError, stim.StimulusError,
             rawfile.RawError, readcheck.CheckError, ValueError) as error:
         print('wr: %s' % error, file=sys.stderr)

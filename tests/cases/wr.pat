@@ -1,5 +1,5 @@
-# Write and read pattern. Rows 3 and 12 are blank and get programmed, the other
-# rows hold every state.
+# Write and read pattern. Row 3 is blank and gets all four states, the other rows
+# hold every state.
 row 0:  00 00 00 00 00 00 00 00
 row 1:  11 11 11 11 11 11 11 11
 row 2:  01 10 11 00 01 10 11 01
@@ -12,7 +12,7 @@ row 8:  11 11 00 00 01 01 10 01
 row 9:  00 00 01 01 10 10 11 00
 row 10: 01 10 01 10 01 10 01 01
 row 11: 10 01 10 01 10 01 10 00
-row 12: 11 11 11 11 11 11 11 11
+row 12: 11 10 01 00 11 10 01 00
 row 13: 00 11 00 11 00 11 00 00
 row 14: 10 01 11 10 01 00 11 01
 row 15: 01 10 00 01 10 11 01 00
