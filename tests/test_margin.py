@@ -94,3 +94,98 @@ def test_main_refuses_a_pattern_that_reads_no_zero(tmp_path, monkeypatch, capsys
     assert margin.main(["--pattern", str(pattern)]) == 1
     assert "column 0 must read 0 in row 0" in capsys.readouterr().err
     assert not (tmp_path / "margin.sp").exists()
+
+
+# DECK
+
+def driver_ports():
+    return {"otp_coldrv": ["RDA", "RDB", "IDLB", "LVI", "SLHI", "SLX", "SINK", "BLFLT", "BLPRE", "D0", "D1",
+                           "RDM_H", "SLG", "SLB", "SLA", "BL", "BLPREB_H", "VDD", "VPP", "VI", "VSS"],
+            "otp_wldrv": ["WLEN", "RDM_H", "WL", "VDD", "VPP", "VSS"],
+            "otp_vppsw": ["PGMEN", "RSTB", "VPP", "VPP_LO", "VPP_HI", "RDM_H", "VDD", "VPPE", "VSS"],
+            "otp_inhibit": ["INHEN", "VI", "VDD", "VPPE", "VSS"]}
+
+
+def margin_deck(ports=None):
+    return margin.deck("h.spice", "col.spice", ["d1.spice", "d2.spice"], "array.spice",
+                       ports or driver_ports(), VDD).splitlines()
+
+
+def test_every_word_line_has_its_own_driver():
+    lines = margin_deck()
+    drivers = [line.split() for line in lines if line.split()[-1:] == ["otp_wldrv"]]
+    assert [words[0] for words in drivers] == ["xwl%d" % row for row in range(16)]
+    assert [words[1:4] for words in drivers] == [["WLEN%d" % row, "RDM_H", "WL%d" % row] for row in range(16)]
+    word_lines = {"WL%d" % row for row in range(16)}
+    assert not [line for line in lines if line[:1] in ("v", "r") and word_lines & set(line.split()[1:3])]
+
+
+def test_vpp_comes_from_the_switch_and_no_source_is_ideal():
+    lines = margin_deck()
+    switch = [line.split() for line in lines if line.endswith("otp_vppsw")]
+    assert switch == [["xvppsw", "PGMEN", "RSTB", "VPP", "VPP_LO", "VPP_HI", "RDM_H", "VDD", "VPPE", "0",
+                       "otp_vppsw"]]
+    assert not [line for line in lines if line.startswith(("r", "v")) and "VPP" in line.split()[1:3]]
+    sources = [line.split() for line in lines if line.startswith("v") and line.split()[0] not in (
+        "vdd", "vppe", "vforce")]
+    assert len(sources) == 9 + 11 + 14
+    for words in sources:
+        name = words[0][1:]
+        resistor = next(line.split() for line in lines if line.startswith("r%s " % name))
+        assert resistor[1] == "s_" + name and resistor[3] == "500"
+
+
+def test_word_line_and_sense_edges_are_in_order():
+    waves, constant, start, sense, stop = margin.controls()
+    assert waves["WLEN0"] == [(1, 1), (5, 0)] and waves["WLEN1"] == [(7, 1), (11, 0)]
+    assert waves["SAENB"] == [(4, 0), (5, 1), (10, 0), (11, 1)]
+    assert sense == (4, 10)
+    assert stop > (sense[1] + 1.5) * margin.PERIOD
+
+
+def test_coldrv_instance_follows_its_ports():
+    ports = driver_ports()
+    ports["otp_coldrv"] = ["SLA", "SLB"] + [p for p in ports["otp_coldrv"] if p not in ("SLA", "SLB")]
+    line = next(line for line in margin_deck(ports) if line.endswith("otp_coldrv"))
+    assert line.split()[:3] == ["xcd", "SLA", "SLB"]
+
+
+def test_coldrv_with_a_new_port_fails():
+    ports = driver_ports()
+    ports["otp_coldrv"].append("TRIM")
+    with pytest.raises(margin.MarginError, match="ports TRIM have no net"):
+        margin_deck(ports)
+    ports = driver_ports()
+    ports["otp_coldrv"].remove("SLX")
+    with pytest.raises(margin.MarginError, match="SLX are no ports"):
+        margin_deck(ports)
+
+
+def test_trip_is_refined_around_the_coarse_sweep():
+    lines = margin_deck()
+    sweeps = [line for line in lines if line.startswith("dc vforce")]
+    assert sweeps == ["dc vforce 0 1.2 %g" % margin.COARSE, "dc vforce $&low $&high %g" % margin.FINE]
+
+
+def test_fine_trip_away_from_the_coarse_one_fails():
+    text = log(0.35, 1.0, 0.6) + "coarse = %s\n" % (0.6 + 1.5 * margin.COARSE)
+    with pytest.raises(RuntimeError, match="away from the coarse"):
+        margin.figures(text, VDD)
+    assert margin.figures(log(0.35, 1.0, 0.6) + "coarse = 0.58\n", VDD)["trip_mv"] == pytest.approx(600)
+
+
+def test_ports_of_a_driver_netlist():
+    text = ".subckt otp_wldrv WLEN RDM_H WL VDD VPP VSS\n*.PININFO WLEN:I\nXMPI a b c d sg13_lv_pmos\n.ends\n"
+    assert margin.ports_of(text, "otp_wldrv") == ["WLEN", "RDM_H", "WL", "VDD", "VPP", "VSS"]
+    with pytest.raises(margin.MarginError, match="no subcircuit otp_coldrv"):
+        margin.ports_of(text, "otp_coldrv")
+
+
+def test_missing_driver_netlist_fails(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", CASES / "extracted_column.spice"), ("SIGNOFF_VDD", VDD)):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(margin, "ROOT", str(tmp_path))
+    assert margin.main(["--pattern", str(CASES / "margin.pat")]) == 1
+    assert "otp_coldrv.spice" in capsys.readouterr().err
+    assert not (tmp_path / "margin.sp").exists()

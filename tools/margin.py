@@ -9,83 +9,148 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pattern  # noqa: E402
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DRIVERS = ['otp_coldrv', 'otp_wldrv', 'otp_vppsw', 'otp_inhibit']
 PERIOD = 5e-9           # 200 MHz read clock
 CLOCK_TO_Q = 0.3e-9     # control edges follow the clock edge by a flip-flop delay
 EDGE = 100e-12
 SOURCE_OHMS = 500
 ZERO_ROW, ONE_ROW = 0, 1    # both read at A0=1
+COARSE, FINE = 0.04, 0.002      # trip sweep steps in volts
+
+# COLUMN DRIVER
+# Nets of the column driver by port name. A port that is not listed here fails the bench,
+# so a change of its ports shows up here first.
+COLDRV = {'RDA': 'RDA', 'RDB': 'RDB', 'IDLB': 'IDLB', 'LVI': 'LVI', 'SLHI': 'SLHI', 'SLX': 'SLX',
+          'SINK': 'SINK', 'BLFLT': 'BLFLT', 'BLPRE': 'BLPRE', 'D0': 'D0', 'D1': 'D1', 'RDM_H': 'RDM_H',
+          'SLG': 'SLG', 'SLB': 'SLB', 'SLA': 'SLA', 'BL': 'BL', 'BLPREB_H': 'BLPREB', 'VDD': 'VDD',
+          'VPP': 'VPP', 'VI': 'VI', 'VSS': '0'}
+WLDRV = {'WLEN': 'WLEN{row}', 'RDM_H': 'RDM_H', 'WL': 'WL{row}', 'VDD': 'VDD', 'VPP': 'VPP', 'VSS': '0'}
+VPPSW = {'PGMEN': 'PGMEN', 'RSTB': 'RSTB', 'VPP': 'VPP', 'VPP_LO': 'VPP_LO', 'VPP_HI': 'VPP_HI',
+         'RDM_H': 'RDM_H', 'VDD': 'VDD', 'VPPE': 'VPPE', 'VSS': '0'}
+INHIBIT = {'INHEN': 'INHEN', 'VI': 'VI', 'VDD': 'VDD', 'VPPE': 'VPPE', 'VSS': '0'}
+
+
+class MarginError(Exception):
+    pass
+
 
 # CONTROL WAVEFORMS
-# Read of ZERO_ROW from edge 0 and of ONE_ROW from edge 6, back to back, then idle at edge 12.
-# Levels are 1 for VDD, 0 for VSS, as the sequencer drives them.
+# Read of ZERO_ROW from edge 0 and of ONE_ROW from edge 6, back to back, as the sequencer
+# drives them. Levels are 1 for VDD, 0 for VSS. The run ends after the second latch.
 def controls():
-    first, second, idle = 1, 7, 13
+    first, second = 0, 6
     waves = {
-        'RDA': [(first, 1), (idle, 0)],
-        'IDLB': [(first, 1), (idle, 0)],
-        'ISO': [(first, 1), (idle, 0)],
+        'RDA': [(first, 1)],
+        'IDLB': [(first, 1)],
+        'ISO': [(first, 1)],
         'BLPRE': [(first, 1), (first + 1, 0), (second, 1), (second + 1, 0)],
-        'DLPREB': [(first + 1, 1), (second, 0), (second + 1, 1), (idle, 0)],
-        'LOADB': [(first + 1, 0), (first + 5, 1), (second + 1, 0), (second + 5, 1)],
+        'DLPREB': [(first + 1, 1), (second, 0), (second + 1, 1)],
+        'LOADB': [(first + 1, 0), (first + 6, 1), (second + 1, 0)],
         'SAENB': [(first + 4, 0), (first + 5, 1), (second + 4, 0), (second + 5, 1)],
-        'WLEN0': [(first + 1, 1), (first + 5, 0)],
-        'WLEN1': [(second + 1, 1), (second + 5, 0)],
+        'WLEN%d' % ZERO_ROW: [(first + 1, 1), (first + 5, 0)],
+        'WLEN%d' % ONE_ROW: [(second + 1, 1), (second + 5, 0)],
     }
-    start = {'LOADB': 1, 'SAENB': 1}
-    return waves, start, (first + 4, second + 4), (idle + 2) * PERIOD
+    start = {'LOADB': 1, 'SAENB': 1, 'RSTB': 1}
+    constant = ['RDB', 'LVI', 'SLHI', 'SLX', 'SINK', 'BLFLT', 'D0', 'D1', 'PGMEN', 'RSTB', 'INHEN']
+    constant += ['WLEN%d' % row for row in range(pattern.ROWS) if row not in (ZERO_ROW, ONE_ROW)]
+    sense = (first + 4, second + 4)
+    return waves, constant, start, sense, (second + 6) * PERIOD + 2 * CLOCK_TO_Q
 
 
 # DC values hold the sense amplifier enabled with DLINE free, for the trip-point sweep
 DC_LEVELS = {'RDA': 0, 'IDLB': 1, 'ISO': 0, 'BLPRE': 0, 'DLPREB': 1, 'LOADB': 1, 'SAENB': 0,
-             'WLEN0': 0, 'WLEN1': 0}
+             'WLEN%d' % ZERO_ROW: 0, 'WLEN%d' % ONE_ROW: 0}
 
 
 def source(name, steps, initial):
-    points = ['0 %s' % ('{vdd}' if initial else '0')]
-    level = initial
+    """A control from a 500 Ohm source with 100 ps edges."""
+    def level(high):
+        return '{vdd}' if high else '0'
+
+    points, now = ['0 %s' % level(initial)], initial
     for edge, new in steps:
         time = edge * PERIOD + CLOCK_TO_Q
-        points.append('%.6g %s' % (time, '{vdd}' if level else '0'))
-        points.append('%.6g %s' % (time + EDGE, '{vdd}' if new else '0'))
-        level = new
-    dc = '{vdd}' if initial else '0'
-    return ('v%s s_%s 0 dc %s pwl(%s)\nr%s s_%s %s %d' % (
-        name.lower(), name.lower(), dc, ' '.join(points), name.lower(), name.lower(), name, SOURCE_OHMS))
+        points += ['%.6g %s' % (time, level(now)), '%.6g %s' % (time + EDGE, level(new))]
+        now = new
+    wave = ' pwl(%s)' % ' '.join(points) if steps else ''
+    lower = name.lower()
+    return 'v%s s_%s 0 dc %s%s\nr%s s_%s %s %d' % (lower, lower, level(initial), wave, lower, lower, name,
+                                                  SOURCE_OHMS)
 
 
-def deck(header, netlist, array):
-    waves, start, sense_edges, stop = controls()
+def ports_of(text, cell):
+    for line in pattern.cards(text):
+        words = line.split()
+        if words[0].lower() == '.subckt' and words[1].lower() == cell:
+            return pattern.header_ports(line)
+    raise MarginError('the driver netlist has no subcircuit %s' % cell)
+
+
+def instance(name, cell, ports, nets, **values):
+    """An instance by port name. Every port must have a net, and every net a port."""
+    upper = [port.upper() for port in ports]
+    missing = [port for port in upper if port not in nets]
+    unused = [port for port in nets if port not in upper]
+    if missing or unused:
+        raise MarginError('%s: ports %s have no net in the margin bench, and %s are no ports'
+                          % (cell, ', '.join(missing) or 'none', ', '.join(unused) or 'none'))
+    return '%s %s %s' % (name, ' '.join(nets[port].format(**values) for port in upper), cell)
+
+
+def deck(header, netlist, drivers, array, ports, vdd):
+    """The margin deck. drivers are the paths of the driver netlists, ports their port lists."""
+    waves, constant, start, sense, stop = controls()
     lines = ['hulotp column margin, one 0 and one 1 read at 200 MHz',
-             '.include %s' % header, '.include %s' % netlist, '.include %s' % array, '',
-             '* SUPPLIES',
-             'vdd VDD 0 {vdd}', 'vppe VPPE 0 {vppe}', 'rwvpp VDD VPP 0.5', '', '* CONTROLS']
-    for name, steps in waves.items():
-        lines.append(source(name, steps, start.get(name, 0)))
-    wls = ' '.join('WL%d' % r for r in range(16))
-    lines += ['', '* COLUMN WITH ITS DRIVERS',
-              'xcd RDA 0 IDLB 0 0 0 0 0 BLPRE 0 0 VPPE SLG SLB SLA BL BLPREB VDD VPP 0 0 otp_coldrv',
-              'xwl0 WLEN0 VPPE WL0 VDD VPP 0 otp_wldrv',
-              'xwl1 WLEN1 VPPE WL1 VDD VPP 0 otp_wldrv']
-    lines += ['vwl%d WL%d 0 0' % (r, r) for r in range(2, 16)]
-    lines += ['cwwl0 WL0 0 14f', 'cwwl1 WL1 0 14f',
+             '.include %s' % header, '.include %s' % netlist]
+    lines += ['.include %s' % path for path in drivers] + ['.include %s' % array, '']
+
+    lines += ['* SUPPLIES', 'vdd VDD 0 {vdd}', 'vppe VPPE 0 {vppe}',
+              instance('xvppsw', 'otp_vppsw', ports['otp_vppsw'], VPPSW),
+              instance('xinhibit', 'otp_inhibit', ports['otp_inhibit'], INHIBIT),
+              '* Status inputs of the sequencer', 'cvpplo VPP_LO 0 3f', 'cvpphi VPP_HI 0 3f', '']
+
+    lines += ['* CONTROLS']
+    lines += [source(name, steps, start.get(name, 0)) for name, steps in waves.items()]
+    lines += [source(name, [], start.get(name, 0)) for name in constant]
+
+    lines += ['', '* WORD LINES']
+    for row in range(pattern.ROWS):
+        lines.append(instance('xwl%d' % row, 'otp_wldrv', ports['otp_wldrv'], WLDRV, row=row))
+        lines.append('cwwl%d WL%d 0 14f' % (row, row))
+
+    wls = ' '.join('WL%d' % r for r in range(pattern.ROWS))
+    lines += ['', '* COLUMN AND ITS DRIVER',
+              instance('xcd', 'otp_coldrv', ports['otp_coldrv'], COLDRV),
               'xcol %s BL SLG SLB SLA BLPREB ISO DLPREB LOADB SAENB DOUT VDD VPP 0 hulotp_col0' % wls,
               'cdout DOUT 0 10f', '',
               '* Trip-point probe, open in the reads and closed by alter for the sweep',
               'rforce xcol.dline force 1e12', 'vforce force 0 dc 0', '',
-              '.option method=gear',
+              '* Gear, KLU and a shunt on every node, as in the whole-macro benches. The shunt',
+              '* removes the singular matrices that KLU meets at nodes of the VPP switch that float.',
+              '.option method=gear klu abstol=1e-10 rshunt=1e12 itl1=1000 itl4=40',
               '.control',
               'save v(xcol.dline) v(saenb) v(dout)',
-              'tran 100p %.6g' % stop]
-    lines += ['meas tran vline%d find v(xcol.dline) when v(saenb)=$&vhalf fall=%d' % (i, i + 1)
-              for i in range(len(sense_edges))]
-    lines += ['meas tran dout0 find v(dout) at=%.6g' % ((sense_edges[0] + 1.5) * PERIOD),
-              'meas tran dout1 find v(dout) at=%.6g' % ((sense_edges[1] + 1.5) * PERIOD)]
+              'tran 0.5n %.6g' % stop]
+    half = '%.6g' % (vdd / 2)
+    lines += ['meas tran vline%d find v(xcol.dline) when v(saenb)=%s fall=%d' % (i, half, i + 1)
+              for i in range(len(sense))]
+    lines += ['meas tran dout%d find v(dout) at=%.6g' % (i, (edge + 1.5) * PERIOD) for i, edge in enumerate(sense)]
     lines += ['echo "%s = $&%s"' % (name, name) for name in ('vline0', 'vline1', 'dout0', 'dout1')]
-    lines += ['alter v%s dc = %s' % (name.lower(), '$&vsupply' if level else '0')
+
+    # TRIP POINT
+    # A coarse sweep finds the trip, a fine one around it gives its value.
+    lines += ['alter v%s dc = %s' % (name.lower(), '%.6g' % vdd if level else '0')
               for name, level in DC_LEVELS.items() if level != start.get(name, 0)]
     lines += ['alter rforce = 1',
-              'dc vforce 0 $&vsupply 2m',
-              'meas dc trip when v(dout)=$&vhalf rise=1',
+              'dc vforce 0 %.6g %g' % (vdd, COARSE),
+              'meas dc coarse when v(dout)=%s rise=1' % half,
+              'set coarse_at = "$&coarse"',
+              'let low = coarse - %g' % COARSE,
+              'let high = coarse + %g' % COARSE,
+              'dc vforce $&low $&high %g' % FINE,
+              'meas dc trip when v(dout)=%s rise=1' % half,
+              'echo "coarse = $coarse_at"',
               'echo "trip = $&trip"',
               '.endc', '.end']
     return '\n'.join(lines) + '\n'
@@ -94,7 +159,7 @@ def deck(header, netlist, array):
 def figures(log, vdd):
     values = {}
     for line in log.splitlines():
-        match = re.match(r'^(vline0|vline1|trip|dout0|dout1) = (\S+)$', line.strip())
+        match = re.match(r'^(vline0|vline1|trip|coarse|dout0|dout1) = (\S+)$', line.strip())
         if match:
             try:
                 value = float(match.group(2))
@@ -106,6 +171,9 @@ def figures(log, vdd):
     missing = {'vline0', 'vline1', 'trip', 'dout0', 'dout1'} - set(values)
     if missing:
         raise RuntimeError('ngspice printed no %s' % ', '.join(sorted(missing)))
+    if 'coarse' in values and abs(values['trip'] - values['coarse']) > COARSE:
+        raise RuntimeError('the fine sweep found the trip at %.4g V, away from the coarse %.4g V'
+                           % (values['trip'], values['coarse']))
     zero = values['trip'] - values['vline0']
     one = values['vline1'] - values['trip']
     wrong = int(values['dout0'] > vdd / 2) + int(values['dout1'] < vdd / 2)
@@ -113,6 +181,17 @@ def figures(log, vdd):
             'margin1_mv': 1000 * one, 'trip_mv': 1000 * values['trip'],
             'dline0_mv': 1000 * values['vline0'], 'dline1_mv': 1000 * values['vline1'],
             'read_errors': wrong}
+
+
+def drivers():
+    """Paths and port lists of the schematic drivers."""
+    paths, ports = [], {}
+    for cell in DRIVERS:
+        path = os.path.join(ROOT, 'build', 'xschem', cell + '.spice')
+        with open(path) as handle:
+            ports[cell] = ports_of(handle.read(), cell)
+        paths.append(path)
+    return paths, ports
 
 
 def main(argv=None):
@@ -133,15 +212,15 @@ def main(argv=None):
                                        % (ZERO_ROW, ONE_ROW))
         with open(netlist) as handle:
             array = pattern.generate(handle.read(), fuses, 'hulotp', '10k')
-    except (OSError, pattern.PatternError) as error:
+        paths, ports = drivers()
+        array_path = os.path.join(workdir, 'margin_array.spice')
+        with open(array_path, 'w') as handle:
+            handle.write(array)
+        text = deck(header, netlist, paths, array_path, ports, vdd)
+    except (OSError, pattern.PatternError, MarginError) as error:
         print('margin: %s' % error, file=sys.stderr)
         return 1
-    array_path = os.path.join(workdir, 'margin_array.spice')
     deck_path = os.path.join(workdir, 'margin.sp')
-    with open(array_path, 'w') as handle:
-        handle.write(array)
-    text = deck(header, netlist, array_path)
-    text = text.replace('$&vhalf', '%.6g' % (vdd / 2)).replace('$&vsupply', '%.6g' % vdd)
     with open(deck_path, 'w') as handle:
         handle.write(text)
     run = subprocess.run(['ngspice', '-b', deck_path], cwd=workdir, capture_output=True, text=True)
