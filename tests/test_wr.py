@@ -97,19 +97,41 @@ def test_node_names_come_from_the_column():
 
 # START OF THE READ
 
+def held_levels(cards):
+    """Level to which each start card pulls its latch node, by node."""
+    levels = {}
+    for card in cards:
+        name, minus, plus, expression = card.split(None, 3)
+        assert name.startswith("bstart") and minus == "0"
+        level, probe = expression[len("i=("):].split(")", 1)[0].split("-v(")
+        assert probe == plus
+        levels[plus] = float(level)
+    return levels
+
+
 def test_output_latch_starts_at_the_complement_of_the_first_word():
     # word 4 of the pattern is 0x5a, and DOUT is the inverse of SAOUT
+    cards = wr.complement_start((CASES / "pattern_column.spice").read_text(),
+                                pattern.read_pattern(CASES / "readcheck.pat"), CASES / "readcheck.seq", 1.08)
+    assert held_levels(cards) == {"xdut.xcol%d.saout" % bit: (1.08 if 0x5a >> bit & 1 else 0.0)
+                                  for bit in range(8)}
+
+
+def test_latch_is_held_until_4_ns_and_let_go_by_5_ns():
     card = wr.complement_start((CASES / "pattern_column.spice").read_text(),
-                               pattern.read_pattern(CASES / "readcheck.pat"), CASES / "readcheck.seq", 1.08)
-    levels = dict(word.split("=") for word in card.split()[1:])
-    assert card.split()[0] == ".ic"
-    assert levels == {"v(xdut.xcol%d.saout)" % bit: ("1.08" if 0x5a >> bit & 1 else "0") for bit in range(8)}
+                               pattern.read_pattern(CASES / "readcheck.pat"), CASES / "readcheck.seq", 1.08)[1]
+    scale = card.split(")*", 1)[1]
+    assert scale == "1m*max(0,min(1,(5n-time)/1n))"
+    for time, expected in ((0.0, 1e-3), (4e-9, 1e-3), (4.5e-9, 0.5e-3), (5e-9, 0.0), (40e-9, 0.0)):
+        value = eval(scale.replace("1m", "1e-3").replace("5n", "5e-9").replace("1n", "1e-9"),
+                     {"max": max, "min": min, "time": time})
+        assert value == pytest.approx(expected, abs=1e-12)
 
 
 def test_blank_array_starts_every_output_at_zero():
     blank = pattern.read_pattern(CASES / "blank.pat")
-    card = wr.complement_start((CASES / "extracted_column.spice").read_text(), blank, CASES / "read.seq", 1.2)
-    assert card == ".ic " + " ".join("v(xdut.xcol%d.saout)=1.2" % bit for bit in range(8))
+    cards = wr.complement_start((CASES / "extracted_column.spice").read_text(), blank, CASES / "read.seq", 1.2)
+    assert held_levels(cards) == {"xdut.xcol%d.saout" % bit: 1.2 for bit in range(8)}
 
 
 def test_column_without_the_latch_net_fails():

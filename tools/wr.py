@@ -125,7 +125,7 @@ def ngspice(workdir, name, deck):
 def simulate(workdir, name, header, netlist, array_text, sequence, control, step='1n',
              tries=PROGRAM_TRIES, initial=()):
     """Run one deck, trying each form in turn while a run stops early. Returns the form.
-    initial holds cards that go ahead of the analysis, such as .ic."""
+    initial holds cards that go ahead of the analysis."""
     array_path = os.path.join(workdir, name + '_array.spice')
     with open(array_path, 'w') as handle:
         handle.write(array_text)
@@ -165,15 +165,22 @@ def settings():
 
 
 def complement_start(column_netlist, fuses, sequence, vdd):
-    """.ic card that starts the output latch of every column at the complement of the first word
+    """Cards that start the output latch of every column at the complement of the first word
     read, so that every bit of that read changes and is timed, blank array included."""
     if 'saout' not in pattern.Column(column_netlist).nets():
         raise WriteReadError('otp_column has no net SAOUT, whose level sets the first DOUT')
     first = stim.schedule(sequence).reads[0][1]
     data = pattern.word(fuses, first)
-    # DOUT is the inverse of SAOUT, so SAOUT starts at the bit itself.
-    return '.ic ' + ' '.join('v(xdut.xcol%d.saout)=%g' % (bit, vdd if data >> bit & 1 else 0)
-                             for bit in range(pattern.COLUMNS))
+    # DOUT is the inverse of SAOUT, so SAOUT starts at the bit itself. The gate netlist in
+    # Icarus holds SAENB low for its first nanosecond, which senses the precharged DLINE and
+    # undoes an .ic, so each latch is pulled through 1 kOhm until 4 ns and let go by 5 ns.
+    cards = []
+    for bit in range(pattern.COLUMNS):
+        node = 'v(xdut.xcol%d.saout)' % bit
+        level = vdd if data >> bit & 1 else 0
+        cards.append('bstart%d 0 xdut.xcol%d.saout i=(%g-%s)*1m*max(0,min(1,(5n-time)/1n))'
+                     % (bit, bit, level, node))
+    return cards
 
 
 def read_words(workdir, header, netlist, column_netlist, fuses, sequence, vdd):
@@ -182,7 +189,7 @@ def read_words(workdir, header, netlist, column_netlist, fuses, sequence, vdd):
     start = complement_start(column_netlist, fuses, sequence, vdd)
     simulate(workdir, 'read', header, netlist, pattern.generate(column_netlist, fuses, 'hulotp', '10k'),
              sequence, ['save ' + signals, 'run', 'wrdata read.txt ' + signals], tries=READ_TRIES,
-             initial=[start])
+             initial=start)
     return os.path.join(workdir, 'read.txt')
 
 

@@ -10,7 +10,8 @@ The output latch of the sense amplifier has no reset. Its level before the first
 
 ## Fix
 
-- The read and wr benches start the output latch of every column at the complement of the first word read, with an .ic on SAOUT (DOUT is its inverse). Every bit of the first read then changes, so every legal pattern gives an access time, blank array included.
+- The read and wr benches start the output latch of every column at the complement of the first word read, by its SAOUT net (DOUT is its inverse). Every bit of the first read then changes, so every legal pattern gives an access time, blank array included.
+- An .ic on SAOUT was not enough. The sequencer's gate netlist in Icarus holds its outputs low for the first nanosecond, so SAENB enabled every sense amplifier on a precharged DLINE and each latch flipped to a 1 right after the operating point (wr at tt and a blank read at tt, signoff sim, schematic). A bench source now pulls each SAOUT through 1 kOhm to its start level until 4 ns and lets go by 5 ns, well before the first READ. The latch keeps the level from then on.
 - The check confirms that each DOUT bit holds the complement of the first word when its READ rises, and fails with the bits named otherwise, after it has printed the bit errors.
 - tests/cases/blank.pat is the blank array, and the check's tests read it.
 
