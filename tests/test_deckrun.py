@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 import deckrun
+import stim
 import savelist
 import wr
 
@@ -147,3 +148,16 @@ def test_missing_settings_or_deck_fail(monkeypatch, tmp_path, capsys):
     fake_ngspice(monkeypatch, LOG)
     code, out, err = run(capsys, tmp_path / "none.sp")
     assert code == 1 and "none.sp" in err
+
+
+# WHOLE READ-CURRENT RUN
+
+def test_whole_read_current_run_spans_four_reads_1us_apart():
+    plan = stim.schedule(CASES / "iread_full.seq")
+    starts = [plan.marks["s%d" % k] for k in range(5)]
+    assert [b - a for a, b in zip(starts, starts[1:])] == pytest.approx([1e-6] * 4, abs=1e-12)
+    assert [plan.marks["q%d" % k] - starts[k] for k in range(4)] == pytest.approx([100e-9] * 4, abs=1e-12)
+    assert [edge for edge, _, _ in plan.reads] == pytest.approx([s + 2.5e-9 for s in starts[:4]], abs=1e-12)
+    deck = (ROOT / "benches" / "iread_full.sp").read_text()
+    assert "avg isup from=$&s0 to=$&s4" in deck
+    assert deckrun.echoed(deck.splitlines()) == ["avg_ua", "vppe_ua", "idle_ua"]
