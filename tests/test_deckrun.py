@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 import deckrun
-import stim
 import savelist
+import stim
 import wr
 
 ROOT = Path(__file__).resolve().parents[1]
