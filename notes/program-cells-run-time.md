@@ -11,4 +11,4 @@ The program_cells bench runs the program bench with the sequencer as kit cells a
 
 ## Status
 
-The cause is not found. The bench and its row stay as they are, and the row cannot be met in CI until a run of the kit cells ends in a time that CI allows. A cut to try first is the sequencer's idle nodes at 125 C, with the save list left at the program check's own nets, since the kit cells add about 1100 saved nets.
+The cause is not found. The bench and its row stay as they are, and the row cannot be met in CI until a run of the kit cells ends in a time that CI allows. The next step is a run of the sequencer alone with the program stimulus at ff_hot, to see whether its flip-flops take these steps without the rest of the macro.
