@@ -105,8 +105,8 @@ def test_column_keeps_its_ports_and_periphery():
     header, body = pattern.subcircuits(COLUMN.read_text())["otp_column"]
     new_header, new_body = pattern.subcircuits(generated())["hulotp_col4"]
     assert new_header.split()[2:] == header.split()[2:]
-    assert [line for line in new_body if line[0] != "x" and "FUSE" not in line and not line.startswith("xr")] == [
-        line for line in body if not line.startswith("xr")]
+    assert [line for line in new_body if line[0] != "x" and "FUSE" not in line and "CWELL" not in line
+            and not line.startswith("xr")] == [line for line in body if not line.startswith("xr")]
     access = [line for line in new_body if line.startswith("xr") and "XMACC" in line]
     assert access[5].split()[:5] == ["xr5_XMACC", "xr5_node", "WL5", "BL", "GND"]
 
@@ -123,6 +123,8 @@ def test_flattened_column_puts_each_blown_fuse_between_its_line_and_node():
     found = {}
     for path, model, nets in devices:
         name = path.split(".")[-1]
+        if name.startswith("cwell"):
+            continue
         if name[1:5] == "fuse":
             found[(int(name[5:-1]), name[-1])] = (model, nets)
     assert len(found) == 48
@@ -178,11 +180,29 @@ def test_extracted_column_gives_the_fuses_of_the_schematic():
 def test_extracted_column_keeps_its_other_devices_and_wires():
     text = EXTRACTED.read_text()
     body = pattern.subcircuits(generated(EXTRACTED))["hulotp_col2"][1]
-    kept = [line for line in body if "FUSE" not in line]
+    kept = [line for line in body if "FUSE" not in line and not line.startswith("CWELL")]
     source = [line for line in pattern.subcircuits(text)["otp_column"][1]]
     assert len(kept) == len(source) - 48
     assert set(kept) <= set(source)
     assert sum(line.startswith("Cw") for line in kept) == sum(line.startswith("Cw") for line in source)
+
+
+def test_each_cell_node_gets_its_well_diode_to_vss():
+    for column in (COLUMN, EXTRACTED):
+        body = pattern.subcircuits(generated(column))["hulotp_col3"][1]
+        wells = sorted(line.split() for line in body if line.startswith("CWELL"))
+        assert len(wells) == 16
+        for words in wells:
+            row = int(words[0][5:])
+            assert words[1:] == ["xr%d_node" % row, "VSS", "7f"]
+
+
+def test_column_without_vss_fails():
+    text = EXTRACTED.read_text()
+    header = next(line for line in text.splitlines() if line.lower().startswith(".subckt otp_column"))
+    with pytest.raises(pattern.PatternError, match="no port VSS"):
+        pattern.generate(text.replace(header, header.replace(" VSS", " VSUB")), pattern.read_pattern(PATTERN),
+                         "hulotp", "10k")
 
 
 def test_extracted_nodes_follow_the_access_devices():

@@ -13,6 +13,12 @@ ACCESS = 'sg13_hv_nmos'
 FUSE_MODEL = 'sg13_lv_pmos'
 GROUND = {'0', 'gnd'}
 
+# Magic extracts no junction between a cell well and the substrate, so each cell node gets
+# an estimate of it. The kit's well diode (ddnwpsub) at the drawn well of 1.12 um by 4.04 um
+# gives 10.8 fF at 0 V, 7.1 fF at VI and 6.0 fF at VPPE. We take 7 fF as a capacitor, because
+# the diode itself stopped the operating point at tt and VPPE 3.46 V with KLU.
+WELL_FARADS = '7f'
+
 
 class PatternError(Exception):
     pass
@@ -246,6 +252,13 @@ class Column:
                                        % (row, count, fuse))
         return {key: indices[0] for key, indices in found.items()}
 
+    def substrate(self):
+        """The column's VSS port, on which the access devices' bodies sit."""
+        for port in self.ports:
+            if port.lower() == 'vss':
+                return port
+        raise PatternError('otp_column has no port VSS')
+
     def array_column(self, states, name, ohms):
         """The column as subcircuit name, with the fuse of each blown state a resistor."""
         blown = {(row, BLOWN[code]) for row, code in enumerate(states) if BLOWN[code]}
@@ -262,6 +275,9 @@ class Column:
                 lines.append(device.line(name='XFUSE%d%s' % key))
         if replaced != len(blown):
             raise PatternError('%s: replaced %d fuses, the pattern blows %d' % (name, replaced, len(blown)))
+        substrate = self.substrate()
+        for row, node in enumerate(self.nodes):
+            lines.append('CWELL%d %s %s %s' % (row, node, substrate, WELL_FARADS))
         return '\n'.join(['.subckt %s %s' % (name, ' '.join(self.ports))] + lines + ['.ends %s' % name])
 
 
