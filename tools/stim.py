@@ -60,6 +60,11 @@ def _operation(words):
         if not 0 <= address < 32:
             raise StimulusError('address %d out of range' % address)
         return ('read', address)
+    if kind == 'readhold' and len(args) == 2:
+        address = int(args[0], 0)
+        if not 0 <= address < 32:
+            raise StimulusError('address %d out of range' % address)
+        return ('readhold', address, number(args[1]))
     if kind == 'program' and len(args) in (2, 3):
         row, data = int(args[0], 0), int(args[1], 16)
         cycles = int(args[2]) if len(args) == 3 else PROGRAM_CYCLES
@@ -76,6 +81,7 @@ class Schedule:
         self.points = {name: [(0.0, 0)] for name in INPUTS}
         self.reads = []       # (edge 0 time, address, clock period)
         self.programs = []    # (edge 0 time, row, data, end time)
+        self.holds = []       # (start, address, stop) of READ held high
         self.marks = {}
         self.time = 2e-9
         self.period = 0.0
@@ -148,6 +154,16 @@ class Schedule:
         for _ in range(READ_CYCLES - 1):
             self._tick()
         self.reads.append((edge, address, self.period))
+
+    def _readhold(self, address, duration):
+        # READ stays high, so the sequencer takes a read at the first edge that it can.
+        start = self.time + self.period / 4 if self.period else self.time
+        for bit in range(5):
+            self._set('A%d' % bit, start, address >> bit & 1)
+        self._set('READ', start, 1)
+        self._idle(duration)
+        self._set('READ', self.time, 0)
+        self.holds.append((start, address, self.time))
 
     def _program(self, row, data, cycles):
         edge = self._request('PGM', row << 1, data)
