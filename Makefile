@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON := build/venv/bin/python
-CELLS := otp_cell otp_column otp_coldrv otp_wldrv otp_rowdec otp_vppsw otp_inhibit
+CELLS := otp_cell otp_column otp_coldrv otp_colctl otp_wldrv otp_rowdec otp_vppsw otp_inhibit
 PATTERNS := read program program_full wr margin
 SEQUENCES := iread standby program program_full wr_program wr_read
 

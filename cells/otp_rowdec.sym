@@ -7,42 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 0 100 460 {}
-T {@symname} -60 465 0 0 0.3 0.3 {}
+B 4 -100 0 100 380 {}
+T {@symname} -60 385 0 0 0.3 0.3 {}
 T {@name} -60 -25 0 0 0.3 0.3 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=A0 dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=A1 dir=in}
 L 4 -120 20 -100 20 {}
-T {A0} -95 14 0 0 0.2 0.2 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=A1 dir=in}
+T {A1} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=A2 dir=in}
 L 4 -120 40 -100 40 {}
-T {A1} -95 34 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=A2 dir=in}
+T {A2} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=A3 dir=in}
 L 4 -120 60 -100 60 {}
-T {A2} -95 54 0 0 0.2 0.2 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=A3 dir=in}
+T {A3} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=A4 dir=in}
 L 4 -120 80 -100 80 {}
-T {A3} -95 74 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=A4 dir=in}
+T {A4} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=WLSEL dir=in}
 L 4 -120 100 -100 100 {}
-T {A4} -95 94 0 0 0.2 0.2 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=RD dir=in}
+T {WLSEL} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=ALLWL dir=in}
 L 4 -120 120 -100 120 {}
-T {RD} -95 114 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=WLSEL dir=in}
-L 4 -120 140 -100 140 {}
-T {WLSEL} -95 134 0 0 0.2 0.2 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=ALLWL dir=in}
-L 4 -120 160 -100 160 {}
-T {ALLWL} -95 154 0 0 0.2 0.2 {}
-B 5 -122.5 177.5 -117.5 182.5 {name=LVI dir=in}
-L 4 -120 180 -100 180 {}
-T {LVI} -95 174 0 0 0.2 0.2 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=SLHI dir=in}
-L 4 -120 200 -100 200 {}
-T {SLHI} -95 194 0 0 0.2 0.2 {}
-B 5 -122.5 217.5 -117.5 222.5 {name=SLLO dir=in}
-L 4 -120 220 -100 220 {}
-T {SLLO} -95 214 0 0 0.2 0.2 {}
+T {ALLWL} -95 114 0 0 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=WLEN0 dir=out}
 L 4 100 20 120 20 {}
 T {WLEN0} 95 14 0 1 0.2 0.2 {}
@@ -91,21 +76,9 @@ T {WLEN14} 95 294 0 1 0.2 0.2 {}
 B 5 117.5 317.5 122.5 322.5 {name=WLEN15 dir=out}
 L 4 100 320 120 320 {}
 T {WLEN15} 95 314 0 1 0.2 0.2 {}
-B 5 117.5 337.5 122.5 342.5 {name=RDA dir=out}
+B 5 117.5 337.5 122.5 342.5 {name=VDD dir=inout}
 L 4 100 340 120 340 {}
-T {RDA} 95 334 0 1 0.2 0.2 {}
-B 5 117.5 357.5 122.5 362.5 {name=RDB dir=out}
+T {VDD} 95 334 0 1 0.2 0.2 {}
+B 5 117.5 357.5 122.5 362.5 {name=VSS dir=inout}
 L 4 100 360 120 360 {}
-T {RDB} 95 354 0 1 0.2 0.2 {}
-B 5 117.5 377.5 122.5 382.5 {name=IDLB dir=out}
-L 4 100 380 120 380 {}
-T {IDLB} 95 374 0 1 0.2 0.2 {}
-B 5 117.5 397.5 122.5 402.5 {name=SLX dir=out}
-L 4 100 400 120 400 {}
-T {SLX} 95 394 0 1 0.2 0.2 {}
-B 5 117.5 417.5 122.5 422.5 {name=VDD dir=inout}
-L 4 100 420 120 420 {}
-T {VDD} 95 414 0 1 0.2 0.2 {}
-B 5 117.5 437.5 122.5 442.5 {name=VSS dir=inout}
-L 4 100 440 120 440 {}
-T {VSS} 95 434 0 1 0.2 0.2 {}
+T {VSS} 95 354 0 1 0.2 0.2 {}

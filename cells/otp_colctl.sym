@@ -1,0 +1,93 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 0 100 380 {}
+T {@symname} -60 385 0 0 0.3 0.3 {}
+T {@name} -60 -25 0 0 0.3 0.3 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=RD dir=in}
+L 4 -120 20 -100 20 {}
+T {RD} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=A0 dir=in}
+L 4 -120 40 -100 40 {}
+T {A0} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=LVI dir=in}
+L 4 -120 60 -100 60 {}
+T {LVI} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=SLHI dir=in}
+L 4 -120 80 -100 80 {}
+T {SLHI} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=SLLO dir=in}
+L 4 -120 100 -100 100 {}
+T {SLLO} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=BLFLT dir=in}
+L 4 -120 120 -100 120 {}
+T {BLFLT} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=SINK dir=in}
+L 4 -120 140 -100 140 {}
+T {SINK} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=BLPRE dir=in}
+L 4 -120 160 -100 160 {}
+T {BLPRE} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=RDM_H dir=in}
+L 4 -120 180 -100 180 {}
+T {RDM_H} -95 174 0 0 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=SLHIB_H dir=out}
+L 4 100 20 120 20 {}
+T {SLHIB_H} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=VISEL_H dir=out}
+L 4 100 40 120 40 {}
+T {VISEL_H} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=LVI_H dir=out}
+L 4 100 60 120 60 {}
+T {LVI_H} 95 54 0 1 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=BLVI_H dir=out}
+L 4 100 80 120 80 {}
+T {BLVI_H} 95 74 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=RDAB_H dir=out}
+L 4 100 100 120 100 {}
+T {RDAB_H} 95 94 0 1 0.2 0.2 {}
+B 5 117.5 117.5 122.5 122.5 {name=RDBB_H dir=out}
+L 4 100 120 120 120 {}
+T {RDBB_H} 95 114 0 1 0.2 0.2 {}
+B 5 117.5 137.5 122.5 142.5 {name=BLPREB_H dir=out}
+L 4 100 140 120 140 {}
+T {BLPREB_H} 95 134 0 1 0.2 0.2 {}
+B 5 117.5 157.5 122.5 162.5 {name=PDG dir=out}
+L 4 100 160 120 160 {}
+T {PDG} 95 154 0 1 0.2 0.2 {}
+B 5 117.5 177.5 122.5 182.5 {name=PDB dir=out}
+L 4 100 180 120 180 {}
+T {PDB} 95 174 0 1 0.2 0.2 {}
+B 5 117.5 197.5 122.5 202.5 {name=PDA dir=out}
+L 4 100 200 120 200 {}
+T {PDA} 95 194 0 1 0.2 0.2 {}
+B 5 117.5 217.5 122.5 222.5 {name=PDSEL dir=out}
+L 4 100 220 120 220 {}
+T {PDSEL} 95 214 0 1 0.2 0.2 {}
+B 5 117.5 237.5 122.5 242.5 {name=SINKEN dir=out}
+L 4 100 240 120 240 {}
+T {SINKEN} 95 234 0 1 0.2 0.2 {}
+B 5 117.5 257.5 122.5 262.5 {name=BLHOLD dir=out}
+L 4 100 260 120 260 {}
+T {BLHOLD} 95 254 0 1 0.2 0.2 {}
+B 5 117.5 277.5 122.5 282.5 {name=RDM_D dir=out}
+L 4 100 280 120 280 {}
+T {RDM_D} 95 274 0 1 0.2 0.2 {}
+B 5 117.5 297.5 122.5 302.5 {name=VDD dir=inout}
+L 4 100 300 120 300 {}
+T {VDD} 95 294 0 1 0.2 0.2 {}
+B 5 117.5 317.5 122.5 322.5 {name=VPP dir=inout}
+L 4 100 320 120 320 {}
+T {VPP} 95 314 0 1 0.2 0.2 {}
+B 5 117.5 337.5 122.5 342.5 {name=VPPE dir=inout}
+L 4 100 340 120 340 {}
+T {VPPE} 95 334 0 1 0.2 0.2 {}
+B 5 117.5 357.5 122.5 362.5 {name=VSS dir=inout}
+L 4 100 360 120 360 {}
+T {VSS} 95 354 0 1 0.2 0.2 {}
