@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON := build/venv/bin/python
-CELLS := otp_cell otp_column otp_coldrv otp_wldrv otp_rowdec otp_vppsw otp_inhibit
+CELLS := otp_cell otp_column otp_coldrv otp_colctl otp_wldrv otp_rowdec otp_vppsw otp_inhibit
 
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
