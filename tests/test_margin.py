@@ -99,8 +99,11 @@ def test_main_refuses_a_pattern_that_reads_no_zero(tmp_path, monkeypatch, capsys
 # DECK
 
 def driver_ports():
-    return {"otp_coldrv": ["RDA", "RDB", "IDLB", "LVI", "SLHI", "SLX", "SINK", "BLFLT", "BLPRE", "D0", "D1",
-                           "RDM_H", "SLG", "SLB", "SLA", "BL", "BLPREB_H", "VDD", "VPP", "VI", "VSS"],
+    return {"otp_colctl": ["RD", "A0", "LVI", "SLHI", "SLLO", "BLFLT", "SINK", "BLPRE", "RDM_H", "SLHIB_H",
+                           "VISEL_H", "LVI_H", "BLVI_H", "RDAB_H", "RDBB_H", "BLPREB_H", "PDG", "PDB", "PDA",
+                           "PDSEL", "SINKEN", "BLHOLD", "RDM_D", "VDD", "VPP", "VPPE", "VSS"],
+            "otp_coldrv": ["D0", "D1", "SLHIB_H", "VISEL_H", "LVI_H", "BLVI_H", "RDAB_H", "RDBB_H", "PDG", "PDB",
+                           "PDA", "PDSEL", "SINKEN", "BLHOLD", "SLG", "SLB", "SLA", "BL", "VDD", "VPP", "VI", "VSS"],
             "otp_wldrv": ["WLEN", "RDM_H", "WL", "VDD", "VPP", "VSS"],
             "otp_vppsw": ["PGMEN", "RSTB", "VPP", "VPP_LO", "VPP_HI", "RDM_H", "VDD", "VPPE", "VSS"],
             "otp_inhibit": ["INHEN", "VI", "VDD", "VPPE", "VSS"]}
@@ -115,7 +118,7 @@ def test_every_word_line_has_its_own_driver():
     lines = margin_deck()
     drivers = [line.split() for line in lines if line.split()[-1:] == ["otp_wldrv"]]
     assert [words[0] for words in drivers] == ["xwl%d" % row for row in range(16)]
-    assert [words[1:4] for words in drivers] == [["WLEN%d" % row, "RDM_H", "WL%d" % row] for row in range(16)]
+    assert [words[1:4] for words in drivers] == [["WLEN%d" % row, "RDM_D", "WL%d" % row] for row in range(16)]
     word_lines = {"WL%d" % row for row in range(16)}
     assert not [line for line in lines if line[:1] in ("v", "r") and word_lines & set(line.split()[1:3])]
 
@@ -128,7 +131,7 @@ def test_vpp_comes_from_the_switch_and_no_source_is_ideal():
     assert not [line for line in lines if line.startswith(("r", "v")) and "VPP" in line.split()[1:3]]
     sources = [line.split() for line in lines if line.startswith("v") and line.split()[0] not in (
         "vdd", "vppe", "vforce")]
-    assert len(sources) == 9 + 11 + 14
+    assert len(sources) == 8 + 11 + 14
     for words in sources:
         name = words[0][1:]
         resistor = next(line.split() for line in lines if line.startswith("r%s " % name))
@@ -156,8 +159,8 @@ def test_coldrv_with_a_new_port_fails():
     with pytest.raises(margin.MarginError, match="ports TRIM have no net"):
         margin_deck(ports)
     ports = driver_ports()
-    ports["otp_coldrv"].remove("SLX")
-    with pytest.raises(margin.MarginError, match="SLX are no ports"):
+    ports["otp_coldrv"].remove("SINKEN")
+    with pytest.raises(margin.MarginError, match="SINKEN are no ports"):
         margin_deck(ports)
 
 
@@ -187,5 +190,5 @@ def test_missing_driver_netlist_fails(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv(name, str(value))
     monkeypatch.setattr(margin, "ROOT", str(tmp_path))
     assert margin.main(["--pattern", str(CASES / "margin.pat")]) == 1
-    assert "otp_coldrv.spice" in capsys.readouterr().err
+    assert "otp_colctl.spice" in capsys.readouterr().err
     assert not (tmp_path / "margin.sp").exists()

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pattern  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DRIVERS = ['otp_coldrv', 'otp_wldrv', 'otp_vppsw', 'otp_inhibit']
+DRIVERS = ['otp_colctl', 'otp_coldrv', 'otp_wldrv', 'otp_vppsw', 'otp_inhibit']
 PERIOD = 5e-9           # 200 MHz read clock
 CLOCK_TO_Q = 0.3e-9     # control edges follow the clock edge by a flip-flop delay
 EDGE = 100e-12
@@ -21,11 +21,16 @@ COARSE, FINE = 0.04, 0.002      # trip sweep steps in volts
 # COLUMN DRIVER
 # Nets of the column driver by port name. A port that is not listed here fails the bench,
 # so a change of its ports shows up here first.
-COLDRV = {'RDA': 'RDA', 'RDB': 'RDB', 'IDLB': 'IDLB', 'LVI': 'LVI', 'SLHI': 'SLHI', 'SLX': 'SLX',
-          'SINK': 'SINK', 'BLFLT': 'BLFLT', 'BLPRE': 'BLPRE', 'D0': 'D0', 'D1': 'D1', 'RDM_H': 'RDM_H',
-          'SLG': 'SLG', 'SLB': 'SLB', 'SLA': 'SLA', 'BL': 'BL', 'BLPREB_H': 'BLPREB', 'VDD': 'VDD',
-          'VPP': 'VPP', 'VI': 'VI', 'VSS': '0'}
-WLDRV = {'WLEN': 'WLEN{row}', 'RDM_H': 'RDM_H', 'WL': 'WL{row}', 'VDD': 'VDD', 'VPP': 'VPP', 'VSS': '0'}
+COLCTL = {'RD': 'RD', 'A0': 'A0', 'LVI': 'LVI', 'SLHI': 'SLHI', 'SLLO': 'SLLO', 'BLFLT': 'BLFLT',
+          'SINK': 'SINK', 'BLPRE': 'BLPRE', 'RDM_H': 'RDM_H', 'SLHIB_H': 'SLHIB_H', 'VISEL_H': 'VISEL_H',
+          'LVI_H': 'LVI_H', 'BLVI_H': 'BLVI_H', 'RDAB_H': 'RDAB_H', 'RDBB_H': 'RDBB_H', 'BLPREB_H': 'BLPREB',
+          'PDG': 'PDG', 'PDB': 'PDB', 'PDA': 'PDA', 'PDSEL': 'PDSEL', 'SINKEN': 'SINKEN', 'BLHOLD': 'BLHOLD',
+          'RDM_D': 'RDM_D', 'VDD': 'VDD', 'VPP': 'VPP', 'VPPE': 'VPPE', 'VSS': '0'}
+COLDRV = {'D0': 'D0', 'D1': 'D1', 'SLHIB_H': 'SLHIB_H', 'VISEL_H': 'VISEL_H', 'LVI_H': 'LVI_H',
+          'BLVI_H': 'BLVI_H', 'RDAB_H': 'RDAB_H', 'RDBB_H': 'RDBB_H', 'PDG': 'PDG', 'PDB': 'PDB', 'PDA': 'PDA',
+          'PDSEL': 'PDSEL', 'SINKEN': 'SINKEN', 'BLHOLD': 'BLHOLD', 'SLG': 'SLG', 'SLB': 'SLB', 'SLA': 'SLA',
+          'BL': 'BL', 'VDD': 'VDD', 'VPP': 'VPP', 'VI': 'VI', 'VSS': '0'}
+WLDRV = {'WLEN': 'WLEN{row}', 'RDM_H': 'RDM_D', 'WL': 'WL{row}', 'VDD': 'VDD', 'VPP': 'VPP', 'VSS': '0'}
 VPPSW = {'PGMEN': 'PGMEN', 'RSTB': 'RSTB', 'VPP': 'VPP', 'VPP_LO': 'VPP_LO', 'VPP_HI': 'VPP_HI',
          'RDM_H': 'RDM_H', 'VDD': 'VDD', 'VPPE': 'VPPE', 'VSS': '0'}
 INHIBIT = {'INHEN': 'INHEN', 'VI': 'VI', 'VDD': 'VDD', 'VPPE': 'VPPE', 'VSS': '0'}
@@ -41,8 +46,7 @@ class MarginError(Exception):
 def controls():
     first, second = 0, 6
     waves = {
-        'RDA': [(first, 1)],
-        'IDLB': [(first, 1)],
+        'RD': [(first, 1)],
         'ISO': [(first, 1)],
         'BLPRE': [(first, 1), (first + 1, 0), (second, 1), (second + 1, 0)],
         'DLPREB': [(first + 1, 1), (second, 0), (second + 1, 1)],
@@ -51,15 +55,15 @@ def controls():
         'WLEN%d' % ZERO_ROW: [(first + 1, 1), (first + 5, 0)],
         'WLEN%d' % ONE_ROW: [(second + 1, 1), (second + 5, 0)],
     }
-    start = {'LOADB': 1, 'SAENB': 1, 'RSTB': 1}
-    constant = ['RDB', 'LVI', 'SLHI', 'SLX', 'SINK', 'BLFLT', 'D0', 'D1', 'PGMEN', 'RSTB', 'INHEN']
+    start = {'LOADB': 1, 'SAENB': 1, 'RSTB': 1, 'A0': 1}
+    constant = ['A0', 'LVI', 'SLHI', 'SLLO', 'SINK', 'BLFLT', 'D0', 'D1', 'PGMEN', 'RSTB', 'INHEN']
     constant += ['WLEN%d' % row for row in range(pattern.ROWS) if row not in (ZERO_ROW, ONE_ROW)]
     sense = (first + 4, second + 4)
     return waves, constant, start, sense, (second + 6) * PERIOD + 2 * CLOCK_TO_Q
 
 
 # DC values hold the sense amplifier enabled with DLINE free, for the trip-point sweep
-DC_LEVELS = {'RDA': 0, 'IDLB': 1, 'ISO': 0, 'BLPRE': 0, 'DLPREB': 1, 'LOADB': 1, 'SAENB': 0,
+DC_LEVELS = {'RD': 0, 'ISO': 0, 'BLPRE': 0, 'DLPREB': 1, 'LOADB': 1, 'SAENB': 0,
              'WLEN%d' % ZERO_ROW: 0, 'WLEN%d' % ONE_ROW: 0}
 
 
@@ -121,6 +125,7 @@ def deck(header, netlist, drivers, array, ports, vdd):
 
     wls = ' '.join('WL%d' % r for r in range(pattern.ROWS))
     lines += ['', '* COLUMN AND ITS DRIVER',
+              instance('xcolctl', 'otp_colctl', ports['otp_colctl'], COLCTL),
               instance('xcd', 'otp_coldrv', ports['otp_coldrv'], COLDRV),
               'xcol %s BL SLG SLB SLA BLPREB ISO DLPREB LOADB SAENB DOUT VDD VPP 0 hulotp_col0' % wls,
               'cdout DOUT 0 10f', '',
