@@ -27,7 +27,7 @@ cbusy BUSY 0 10f
 
 * Gear integration at reltol 1e-3, which the iread and standby decks tighten to 1e-4. The
 * read and wr benches run a run that stops early again in another form (tools/wr.py).
-* KLU is twice as fast as the default solver here, and a shunt of 1 TOhm on every node
+* KLU is twice as fast as the default solver with the gate netlist in Icarus, and a shunt of 1 TOhm on every node
 * removes the singular matrices that it meets at nodes that float in idle. The operating
 * point of the write and read bench failed at the cold corners within the default 100
 * iterations, and converged within 1000.

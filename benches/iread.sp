@@ -1,7 +1,6 @@
 hulotp average read current, four reads 1 us apart, clock running at 200 MHz
-* Reltol 1e-4, since at 1e-3 the kit cells stopped two of five reads of the write and read
-* bench at a clock edge, and any error voids a deck run.
-.option reltol=1e-4
+* The harness's reltol of 1e-3. At 1e-4 the operating point of the kit cells failed at tt
+* without KLU, and at 1e-3 it converged (notes/bench-kit-cells-solver.md).
 .tran 1n {tstop}
 
 .control

@@ -1,6 +1,5 @@
 hulotp average read current, four reads 1 us apart, clock running at 200 MHz, whole 4 us
-* Reltol 1e-4, as in the segmented bench.
-.option reltol=1e-4
+* The harness's reltol of 1e-3, as in the segmented bench.
 .tran 1n {tstop}
 
 .control

@@ -1,8 +1,7 @@
 hulotp standby current after a read, clock stopped
-* Reltol 1e-4, since at 1e-3 the kit cells stopped two of five reads of the write and read
-* bench at a clock edge, and any error voids a deck run.
-.option reltol=1e-4
-.tran 1n {tstop}
+* The harness's reltol of 1e-3. At 1e-4 the operating point of the kit cells failed at tt
+* without KLU, and at 1e-3 it converged (notes/bench-kit-cells-solver.md).
+.tran 1n {tstop} 0 10n
 
 .control
 save i(vdd) i(vppe) i(v.xdut.vmseq) i(v.xdut.vmvpp)

@@ -363,3 +363,47 @@ C {lab_pin.sym} 3580 3250 0 1 {name=l218 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3540 3220 0 0 {name=l219 sig_type=std_logic lab=BLHOLD}
 C {lab_pin.sym} 3580 3220 0 1 {name=l220 sig_type=std_logic lab=VSS}
 T {weak, the precharge may start against it} 3500 3300 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 4520 300 0 0 {name=CKD0H
+model=cap_cmim
+w=5u
+l=5u
+m=1
+spiceprefix=X}
+N 4520 270 4520 240 {lab=VPP}
+N 4520 330 4520 360 {lab=d0h}
+C {devices/lab_pin.sym} 4520 240 0 0 {name=l221 sig_type=std_logic lab=VPP}
+C {devices/lab_pin.sym} 4520 360 0 0 {name=l222 sig_type=std_logic lab=d0h}
+T {ties d0h to VPP against gate kicks} 4460 380 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 5000 300 0 0 {name=CKD0L
+model=cap_cmim
+w=5u
+l=5u
+m=1
+spiceprefix=X}
+N 5000 270 5000 240 {lab=VPP}
+N 5000 330 5000 360 {lab=d0l}
+C {devices/lab_pin.sym} 5000 240 0 0 {name=l223 sig_type=std_logic lab=VPP}
+C {devices/lab_pin.sym} 5000 360 0 0 {name=l224 sig_type=std_logic lab=d0l}
+T {ties d0l to VPP against gate kicks} 4940 380 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 5480 300 0 0 {name=CKD1H
+model=cap_cmim
+w=5u
+l=5u
+m=1
+spiceprefix=X}
+N 5480 270 5480 240 {lab=VPP}
+N 5480 330 5480 360 {lab=d1h}
+C {devices/lab_pin.sym} 5480 240 0 0 {name=l225 sig_type=std_logic lab=VPP}
+C {devices/lab_pin.sym} 5480 360 0 0 {name=l226 sig_type=std_logic lab=d1h}
+T {ties d1h to VPP against gate kicks} 5420 380 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 5960 300 0 0 {name=CKD1L
+model=cap_cmim
+w=5u
+l=5u
+m=1
+spiceprefix=X}
+N 5960 270 5960 240 {lab=VPP}
+N 5960 330 5960 360 {lab=d1l}
+C {devices/lab_pin.sym} 5960 240 0 0 {name=l227 sig_type=std_logic lab=VPP}
+C {devices/lab_pin.sym} 5960 360 0 0 {name=l228 sig_type=std_logic lab=d1l}
+T {ties d1l to VPP against gate kicks} 5900 380 0 0 0.2 0.2 {layer=8}

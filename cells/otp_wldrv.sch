@@ -30,24 +30,24 @@ C {lab_pin.sym} 1180 230 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 260 0 0 {name=l11 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 1180 260 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {shifter input, program timing} 1100 340 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=MNI l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=MNI l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 230 0 1 {name=l13 sig_type=std_logic lab=wly}
 C {lab_pin.sym} 1660 290 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 260 0 0 {name=l15 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 1660 260 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {shifter input, program timing} 1580 340 0 0 0.2 0.2 {layer=8}
+T {slow fall, shifter side held low} 1580 340 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2120 260 0 0 {name=MPJ l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 290 0 1 {name=l17 sig_type=std_logic lab=wlx}
 C {lab_pin.sym} 2140 230 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 260 0 0 {name=l19 sig_type=std_logic lab=wly}
 C {lab_pin.sym} 2140 260 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {shifter input, program timing} 2060 340 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 260 0 0 {name=MNJ l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 260 0 0 {name=MNJ l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 230 0 1 {name=l21 sig_type=std_logic lab=wlx}
 C {lab_pin.sym} 2620 290 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2580 260 0 0 {name=l23 sig_type=std_logic lab=wly}
 C {lab_pin.sym} 2620 260 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {shifter input, program timing} 2540 340 0 0 0.2 0.2 {layer=8}
+T {slow fall, shifter side held low} 2540 340 0 0 0.2 0.2 {layer=8}
 T {LEVEL SHIFTER} 120 630 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 760 0 0 {name=MNLX l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 730 0 1 {name=l25 sig_type=std_logic lab=gate}
@@ -92,3 +92,14 @@ C {lab_pin.sym} 700 1290 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 1260 0 0 {name=l51 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 700 1260 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {L 0.6, swings 3.46 V} 620 1340 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 3080 840 0 0 {name=CKYL
+model=cap_cmim
+w=3u
+l=3u
+m=1
+spiceprefix=X}
+N 3080 810 3080 780 {lab=y_l}
+N 3080 870 3080 900 {lab=VSS}
+C {devices/lab_pin.sym} 3080 780 0 0 {name=l53 sig_type=std_logic lab=y_l}
+C {devices/lab_pin.sym} 3080 900 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {holds y_l as its pull-up drain falls} 3020 920 0 0 0.2 0.2 {layer=8}

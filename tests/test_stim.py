@@ -160,3 +160,22 @@ def test_ngspice_sees_the_schedule(tmp_path):
                 "t_a0": 103.55, "t_rstb": 24.05, "t_din7": 103.55}
     for name, time in expected.items():
         assert float(found[name]) == pytest.approx(time * NS, abs=1e-12), name
+
+
+# HELD READ
+
+def test_held_read_keeps_read_high_for_its_duration(tmp_path):
+    plan = stim.schedule(sequence(tmp_path, "clock 200meg\nreset 1\nreadhold 6 100n\nidle 10n\n"))
+    start, address, stop = plan.holds[0]
+    assert address == 6
+    assert stop - start == pytest.approx(100 * NS - 1.25 * NS, abs=5 * NS)
+    read = plan.points["READ"]
+    assert [level for _, level in read] == [0, 0, 1, 1, 0]
+    assert read[2][0] == pytest.approx(start + stim.EDGE) and read[3][0] == pytest.approx(stop)
+    assert [level for _, level in plan.points["A1"]] == [0, 0, 1] and plan.points["A0"] == [(0.0, 0)]
+
+
+@pytest.mark.parametrize("text", ["readhold 32 10n\n", "readhold 3\n", "readhold x 10n\n"])
+def test_garbled_held_read_fails(tmp_path, text):
+    with pytest.raises(stim.StimulusError):
+        stim.parse(sequence(tmp_path, "clock 200meg\n" + text))

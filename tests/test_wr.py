@@ -213,7 +213,7 @@ def fake_runs(monkeypatch, tmp_path, logs):
         decks.append((name, deck))
         return 0, logs[len(decks) - 1]
     monkeypatch.setattr(wr, "ngspice", fake)
-    monkeypatch.setattr(wr, "harness", lambda: "* harness")
+    monkeypatch.setattr(wr, "harness", lambda *form: "* harness")
     monkeypatch.setenv("PDK_ROOT", "/kits")
     return decks, str(CASES / "wr_read.seq")
 
@@ -262,6 +262,24 @@ def test_read_bench_fails_when_every_try_stops(monkeypatch, tmp_path):
                         ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_VDD", "1.2"), ("PDK_ROOT", "/kits")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(wr, "ngspice", lambda workdir, name, deck: (0, "Timestep too small"))
-    monkeypatch.setattr(wr, "harness", lambda: "* harness")
+    monkeypatch.setattr(wr, "harness", lambda *form: "* harness")
     assert readrun.main(["--pattern", str(CASES / "read.pat"), "--sequence", str(CASES / "read.seq")]) == 1
     assert not (tmp_path / "read.txt").exists()
+
+
+def test_kit_cell_form_runs_without_klu(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    cosim, cells = wr.harness("cosim"), wr.harness("cells")
+    option = [line for line in cosim.splitlines() if line.startswith(".option")]
+    assert len(option) == 1 and " klu " in option[0]
+    assert option[0].replace(" klu ", " ") in cells.splitlines()
+    assert " klu " not in cells
+
+
+def test_harness_without_its_klu_option_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "harness.spice").write_text("* harness\n.option method=gear reltol=1e-3\n")
+    monkeypatch.setattr(wr, "ROOT", str(tmp_path))
+    with pytest.raises(wr.WriteReadError, match="no single option line with klu"):
+        wr.harness("cells")

@@ -95,9 +95,16 @@ PROGRAM_TRIES = [('cosim', None), ('cosim', '3e-4')]
 READ_TRIES = [('cosim', None), ('cells', None), ('cells', '1e-4')]
 
 
-def harness():
+def harness(sequencer='cosim'):
+    """The bench harness. With the kit cells the default solver takes the place of KLU."""
     with open(os.path.join(ROOT, 'benches', 'harness.spice')) as handle:
-        return handle.read().replace('$PDK_ROOT', os.environ['PDK_ROOT'])
+        text = handle.read().replace('$PDK_ROOT', os.environ['PDK_ROOT'])
+    if sequencer == 'cells':
+        options = [line for line in text.splitlines() if line.startswith('.option') and ' klu ' in line]
+        if len(options) != 1:
+            raise WriteReadError('the harness has no single option line with klu')
+        text = text.replace(options[0], options[0].replace(' klu ', ' '))
+    return text
 
 
 def stopped(log):
@@ -132,12 +139,11 @@ def simulate(workdir, name, header, netlist, array_text, sequence, control, step
     stimulus_path = os.path.join(workdir, name + '_stim.spice')
     with open(stimulus_path, 'w') as handle:
         handle.write(stim.schedule(sequence).spice())
-    base = ['hulotp write and read, %s' % name,
-            '.include %s' % header, '.include %s' % netlist,
-            harness().replace('.include spice/', '.include %s/spice/' % ROOT)
-                     .replace('.include build/', '.include %s/build/' % ROOT)]
     for index, (sequencer, reltol) in enumerate(tries):
-        deck = base + ['.include %s' % path for path in sequencer_files(sequencer)]
+        deck = ['hulotp write and read, %s' % name, '.include %s' % header, '.include %s' % netlist,
+                harness(sequencer).replace('.include spice/', '.include %s/spice/' % ROOT)
+                                  .replace('.include build/', '.include %s/build/' % ROOT)]
+        deck += ['.include %s' % path for path in sequencer_files(sequencer)]
         deck += ['.include %s' % array_path, '.include %s' % stimulus_path] + list(initial)
         deck += ['.tran %s {tstop}' % step, '.control'] + control + ['.endc', '.end']
         if reltol:

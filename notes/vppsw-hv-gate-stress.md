@@ -27,3 +27,12 @@ The program bench printed hv_gate_max_v of 4.41 V at sf_cold and 4.06 V at ff_ho
 - The hold device on nph is 2 um long.
 
 In a block bench of otp_vppsw with 1 pF on VPP (not committed) ref stayed below 3.36 V at sf_cold and 3.48 V at ff_hot, hi_1 above 0.32 V, and enh and enhb above -0.08 V. VPP_HI came 80 ns later at sf_cold, since ref now settles through the larger capacitance. The program bench at VPPE 3.46 V then gave hv_gate_max_v of 3.51 V at ff_hot, with nph against VPPE (3.507 V) the largest pair of the VPP switch, and 3.716 V at sf_cold, where every pair above 3.56 V lies in the word-line drivers and the column drivers. At tt and VPPE 3.14 V it gave 3.29 V (signoff sim, one run each, schematic with the sequencer in Icarus).
+
+## Word-line drivers, column controls and column drivers
+
+With the VPP switch mended, the pairs above 3.56 V at sf_cold and VPPE 3.46 V lay in the VDD-to-VPP shifters of the WL drivers (y_l against VPP, 3.745 V) and of the column controls (lv, sh, vs and bv against VPP, up to 3.713 V), and at ff_hot in the data shifters of the column drivers (d0h against the pull-down stack, 3.625 V), on the extracted column with the sequencer in Icarus (signoff sim).
+
+- When the shifter's input flips, the pull-down of the other side pulls its node from VPP to VSS. The drain of the cross-coupled PMOS that is still on falls with it, and its gate-drain capacitance pulls that PMOS's gate, the low node, 0.4 V below VSS for more than 1 ns. Slowing the fall of the turning-off input (0.3 um by 2 um NMOS in the inverters that drive it) changed little (3.709 V). A 3 um by 3 um MIM capacitor from each low-swinging node to VSS (CKYL, CKLV, CKSH, CKVS, CKBV) took them under 3.56 V.
+- The data nodes of the column driver are kicked above VPP by the gates of the VI passes and pull-downs when the lines under them move. MIM capacitors to VPP on d0h, d0l, d1h and d1l took the largest pair from 3.625 V to 3.604 V at ff_hot, where the shared LVI_H line, overshooting VPP by 0.17 V at the end of S5, is now as high. We then made those capacitors 5 um by 5 um and gave LVI_H 12 um by 12 um to VPP.
+
+The program_hv_gate row stays open with its figures in signoff/pending.
