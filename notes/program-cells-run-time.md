@@ -1,4 +1,4 @@
-# Program bench with the kit-cell sequencer too slow at ff_hot
+# Program bench with the kit-cell sequencer too slow
 
 ## Failure
 
@@ -9,6 +9,6 @@ The program_cells bench runs the program bench with the sequencer as kit cells a
 - Time points per 100 ns cycle: 90 to 250 up to 0.6 us, then 527, 713, 731, 842 and 971 as VPP rises to VPPE (P1) and the operation goes on. In the last cycle no step was longer than 0.33 ns.
 - The nodes that moved most between points in that cycle were internal nodes (net3) of the sequencer's sg13g2_dfrbpq_1 flip-flops and of its clock gate. After each clock edge they sit between 0.2 V and 0.76 V and creep up for tens of nanoseconds.
 
-## Status
+## Fix
 
-The cause is not found. The bench and its row stay as they are, and the row cannot be met in CI until a run of the kit cells ends in a time that CI allows. The next step is a run of the sequencer alone with the program stimulus at ff_hot, to see whether its flip-flops take these steps without the rest of the macro.
+With KLU the kit cells took three to five times as many Newton iterations a time point as with the default solver (notes/bench-kit-cells-solver.md). The kit-cell benches now run without KLU and at the harness's reltol of 1e-3. The whole program_cells run at ff_hot and VPPE 3.46 V then ended in 960 s of CPU, on the extracted column (signoff sim), and gave lv_max_v of 1.4557 V, which signoff/pending lists.

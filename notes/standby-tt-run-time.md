@@ -11,3 +11,5 @@ Not found yet. The bench simulates 2.12 us with the sequencer as kit cells at re
 ## Status
 
 The standby row is held at ff_hot only, so CI does not run this case. A bench that needs the kit cells at tt (iread) ended in 1010 s.
+
+With KLU the kit cells took three to five times as many Newton iterations a time point as with the default solver, and the steps in idle were held to the 1 ns print step (notes/bench-kit-cells-solver.md). The standby bench now runs without KLU and allows steps of up to 10 ns. It took 162 s at ff_hot (signoff sim, extracted column). We have not run it at tt again.
