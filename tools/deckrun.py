@@ -42,6 +42,28 @@ def compose(title, body, header, netlist, sequencer, array, stimulus, saves=None
     return deck
 
 
+def inputs(workdir, name, column_netlist, fuses, plan):
+    """Array netlist of the pattern and input waveforms of the plan, written into the run folder."""
+    array = os.path.join(workdir, name + '_array.spice')
+    with open(array, 'w') as handle:
+        handle.write(pattern.generate(column_netlist, fuses, 'hulotp', '10k'))
+    stimulus = os.path.join(workdir, name + '_stim.spice')
+    with open(stimulus, 'w') as handle:
+        handle.write(plan.spice())
+    return array, stimulus
+
+
+def save_list(workdir, name, netlist, sequencer, array):
+    """Save list and device map of the stress checks, on the netlist that is simulated."""
+    saves = os.path.join(workdir, name + '_save.spice')
+    mapping = os.path.join(workdir, name + '_map.json')
+    netlists = [os.path.join(ROOT, 'spice', 'hulotp.spice'), netlist] + wr.sequencer_files(sequencer)
+    if savelist.main(netlists + [array, '--harness', os.path.join(ROOT, 'benches', 'harness.spice'),
+                                 '--out', saves, '--map', mapping]) != 0:
+        raise DeckError('no save list for the netlist that is simulated')
+    return saves, mapping
+
+
 def failures(code, log):
     bad = [line.strip() for line in log.splitlines() if line.lower().lstrip().startswith(('error', 'fatal'))]
     if wr.stopped(log):
@@ -101,23 +123,10 @@ def main(argv=None):
             column_netlist = handle.read()
         fuses = pattern.read_pattern(args.pattern)
 
-        # ARRAY AND INPUTS
-        array = os.path.join(workdir, name + '_array.spice')
-        with open(array, 'w') as handle:
-            handle.write(pattern.generate(column_netlist, fuses, 'hulotp', '10k'))
-        stimulus = os.path.join(workdir, name + '_stim.spice')
-        with open(stimulus, 'w') as handle:
-            handle.write(stim.schedule(args.sequence).spice())
-
-        # SAVE LIST
+        array, stimulus = inputs(workdir, name, column_netlist, fuses, stim.schedule(args.sequence))
         saves = mapping = None
         if args.program_check:
-            saves = os.path.join(workdir, name + '_save.spice')
-            mapping = os.path.join(workdir, name + '_map.json')
-            inputs = [os.path.join(ROOT, 'spice', 'hulotp.spice'), netlist] + wr.sequencer_files(args.sequencer)
-            if savelist.main(inputs + [array, '--harness', os.path.join(ROOT, 'benches', 'harness.spice'),
-                                       '--out', saves, '--map', mapping]) != 0:
-                raise DeckError('no save list for the netlist that is simulated')
+            saves, mapping = save_list(workdir, name, netlist, args.sequencer, array)
 
         deck = compose(lines[0], lines[1:], header, netlist, args.sequencer, array, stimulus, saves, args.reltol)
         code, log = wr.ngspice(workdir, name, deck)

@@ -54,6 +54,28 @@ def pair_max(vectors, time, a, b, start, stop):
     return waves.persistent_max(cut[0], difference, HOLD), float(numpy.max(difference))
 
 
+def device_stress(vectors, mapping, start, stop):
+    """Held and peak sg13_lv voltage between any two terminals, and held sg13_hv gate voltage."""
+    time = vectors['time']
+    pairs = set()
+    for nets in mapping['lv']:
+        for i in range(4):
+            for j in range(i + 1, 4):
+                if nets[i] != nets[j]:
+                    pairs.add(tuple(sorted((nets[i], nets[j]))))
+    held, peak = [], []
+    for a, b in sorted(pairs):
+        h, p = pair_max(vectors, time, a, b, start, stop)
+        held.append(h)
+        peak.append(p)
+    gate = 0.0
+    for g, d, s in mapping['hv']:
+        for other in (d, s):
+            if g != other:
+                gate = max(gate, pair_max(vectors, time, g, other, start, stop)[0])
+    return max(held), max(peak), gate
+
+
 def selected(fuses, row, data):
     """Fuse types that the operation blows in each column of its row."""
     chosen = {}
@@ -120,28 +142,8 @@ def evaluate(vectors, mapping, fuses, operation, period, vdd):
     result['unselected_max_v'] = max(held)
     result['unselected_peak_v'] = max(peak)
 
-    # LOW-VOLTAGE DEVICES
-    pairs = set()
-    for nets in mapping['lv']:
-        for i in range(4):
-            for j in range(i + 1, 4):
-                if nets[i] != nets[j]:
-                    pairs.add(tuple(sorted((nets[i], nets[j]))))
-    held, peak = [], []
-    for a, b in sorted(pairs):
-        h, p = pair_max(vectors, time, a, b, start, end)
-        held.append(h)
-        peak.append(p)
-    result['lv_max_v'] = max(held)
-    result['lv_peak_v'] = max(peak)
-
-    # HIGH-VOLTAGE GATES
-    gate = 0.0
-    for g, d, s in mapping['hv']:
-        for other in (d, s):
-            if g != other:
-                gate = max(gate, pair_max(vectors, time, g, other, start, end)[0])
-    result['hv_gate_max_v'] = gate
+    # DEVICES
+    result['lv_max_v'], result['lv_peak_v'], result['hv_gate_max_v'] = device_stress(vectors, mapping, start, end)
 
     # VI AND FLOATING NODES
     vi = vector(vectors, signals['vi'])

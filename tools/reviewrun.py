@@ -11,12 +11,9 @@ import deckrun  # noqa: E402
 import pattern  # noqa: E402
 import progcheck  # noqa: E402
 import rawfile  # noqa: E402
-import savelist  # noqa: E402
 import stim  # noqa: E402
 import wr  # noqa: E402
 
-ROOT = wr.ROOT
-HOLD = progcheck.HOLD
 RAMP = (100e-9, 1100e-9)    # VDD from 0 V to its corner value at power-up
 OUTPUTS = ['dout%d' % bit for bit in range(pattern.COLUMNS)]
 
@@ -28,31 +25,13 @@ class ReviewError(Exception):
 # STRESS
 
 def fuse_max(vectors, mapping, start, stop, skip=()):
-    """Largest voltage held for HOLD across an intact fuse within [start, stop]."""
+    """Largest voltage held for 1 ns across an intact fuse within [start, stop]."""
     time = vectors['time']
     held = [progcheck.pair_max(vectors, time, f['line'], f['node'], start, stop)[0]
             for f in mapping['fuses'] if f['intact'] and (f['row'], f['column'], f['type']) not in skip]
     if not held:
         raise ReviewError('the device map holds no intact fuse')
     return max(held)
-
-
-def device_max(vectors, mapping, start, stop):
-    """Largest sg13_lv voltage between two terminals and sg13_hv gate voltage, each held for HOLD."""
-    time = vectors['time']
-    pairs = set()
-    for nets in mapping['lv']:
-        for i in range(4):
-            for j in range(i + 1, 4):
-                if nets[i] != nets[j]:
-                    pairs.add(tuple(sorted((nets[i], nets[j]))))
-    lv = max(progcheck.pair_max(vectors, time, a, b, start, stop)[0] for a, b in sorted(pairs))
-    hv = 0.0
-    for gate, drain, source in mapping['hv']:
-        for other in (drain, source):
-            if other != gate:
-                hv = max(hv, progcheck.pair_max(vectors, time, gate, other, start, stop)[0])
-    return lv, hv
 
 
 # CASES
@@ -93,7 +72,7 @@ def reset_case(vectors, mapping, fuses, plan, vdd):
     # The fuses that the operation programs see VPPE in S4 by design and are left out.
     selected = {(row, column, kind) for column, kind in progcheck.selected(fuses, row, data).items()}
     result = {'fuse_max_v': fuse_max(vectors, mapping, edge, time[-1], selected)}
-    result['lv_max_v'], result['hv_gate_max_v'] = device_max(vectors, mapping, reset, time[-1])
+    result['lv_max_v'], _, result['hv_gate_max_v'] = progcheck.device_stress(vectors, mapping, reset, time[-1])
 
     # READ
     start, address, stop = plan.holds[0]
@@ -122,7 +101,8 @@ def powerup_case(vectors, mapping, fuses, plan, vdd):
     if time[-1] < plan.end - 1e-9:
         raise ReviewError('the run ends at %.4g s, before the sequence' % time[-1])
     result = {'fuse_max_v': fuse_max(vectors, mapping, time[0], time[-1])}
-    result['lv_max_v'], result['hv_gate_max_v'] = device_max(vectors, mapping, time[0], time[-1])
+    result['lv_max_v'], _, result['hv_gate_max_v'] = progcheck.device_stress(vectors, mapping, time[0],
+                                                                             time[-1])
     signals = mapping['signals']
     busy = progcheck.vector(vectors, signals['busy'])
     result['busy_end_v'] = float(busy[-1])
@@ -163,18 +143,8 @@ def main(argv=None):
             column_netlist = handle.read()
         fuses = pattern.read_pattern(args.pattern)
         plan = stim.schedule(args.sequence)
-        array = os.path.join(workdir, name + '_array.spice')
-        with open(array, 'w') as handle:
-            handle.write(pattern.generate(column_netlist, fuses, 'hulotp', '10k'))
-        stimulus = os.path.join(workdir, name + '_stim.spice')
-        with open(stimulus, 'w') as handle:
-            handle.write(plan.spice())
-        saves = os.path.join(workdir, name + '_save.spice')
-        mapping_path = os.path.join(workdir, name + '_map.json')
-        inputs = [os.path.join(ROOT, 'spice', 'hulotp.spice'), netlist] + wr.sequencer_files(args.sequencer)
-        if savelist.main(inputs + [array, '--harness', os.path.join(ROOT, 'benches', 'harness.spice'),
-                                   '--out', saves, '--map', mapping_path]) != 0:
-            raise ReviewError('no save list for the netlist that is simulated')
+        array, stimulus = deckrun.inputs(workdir, name, column_netlist, fuses, plan)
+        saves, mapping_path = deckrun.save_list(workdir, name, netlist, args.sequencer, array)
         body = ['.save ' + ' '.join('v(%s)' % net for net in OUTPUTS), '.tran 1n {tstop}',
                 '.control', 'run', 'write %s.raw' % name, '.endc', '.end']
         deck = deckrun.compose('hulotp review case, %s' % name, body, header, netlist, args.sequencer,

@@ -45,7 +45,7 @@ No device size changed. The precharge device is one finger of 4 um by 0.5 um, tu
 
 Neighbouring SLs couple by 3.95 fF, about a third of their wiring, because the three tracks run side by side over the whole array.
 
-The junction of the cell well to the substrate is not in the extracted netlist, because Magic's extraction for this kit gives no well capacitance. The well is 4.04 um by 1.12 um. The schematic cell carries no estimate of this junction either, so neither netlist counts it on the node that the S1 kick and the S3 step share.
+The junction of the cell well to the substrate is not in the extracted netlist, because Magic's extraction for this kit gives no well capacitance. The well is 4.04 um by 1.12 um. The kit's well diode (ddnwpsub) at that size gives 10.8 fF at 0 V, 7.1 fF at VI and 6.0 fF at VPPE (ngspice AC run by hand). The array generator (tools/pattern.py) therefore adds 7 fF from every cell node to VSS, in the schematic and the extracted column alike. The diode itself, which we tried first, stopped the operating point of the reset bench at tt and VPPE 3.46 V with KLU. In the program bench at tt and VPPE 3.14 V (signoff sim) the floating nodes at the start of S4 sat 68 mV to 84 mV above VI on the schematic column without the junction, and 4 mV to 23 mV above VI on the extracted column with the diode, inside the plan's window of VI - 20 mV to VI + 300 mV.
 
 ## Planted fault
 
