@@ -77,7 +77,7 @@ read: all
 	signoff sim signoff/hulotp.toml read --corner tt
 
 # The read current over the whole 4 us at the typical corner, beside the segmented iread
-# bench. It takes several hours on one thread and is not part of CI.
+# bench. It takes about an hour on one thread and is not part of CI.
 iread-full: all
 	signoff sim signoff/hulotp.toml iread_full --corner tt
 

@@ -6,14 +6,17 @@ reviewer had the requirements and the plan, worked concrete cases with the
 kit's figures and ran no simulation. The plan was fixed after the review and no
 requirement was eased. The table keeps each finding by its number, with the
 bench or run that covers it and where it stands now. A second reading of the
-plan found one more case, listed as S1.
+plan found one more case, listed as S1. The architecture changes for the drawn
+column were reviewed in the same way, and R15 to R24 keep that result.
 
 Status says what a run of this design has shown so far. Unless a row names
-another run, it is the last CI run of 2026-12-23 on the schematic, which ran
-every bench at every corner of its rows (README, Results). The read, program,
-program_full and wr benches ran the sequencer's gate netlist in Icarus, and
-iread and standby its kit cells. "Open" means the case has not been shown to
-hold, and "not built" means the bench comes with later work.
+another run, it is the CI run of 2026-12-23 at commit 7a7c388, which ran every
+bench at every corner of its rows on the extracted column, with the rest of the
+macro from its schematics (README, Results). The read, wr, program,
+program_full and reset benches ran the sequencer's gate netlist in Icarus, and
+iread, standby, power-up and program_cells its kit cells. "Open" means the case
+has not been shown to hold, and "not built" means the bench comes with later
+work.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +44,7 @@ hold, and "not built" means the bench comes with later work.
        nodes of unselected rows are restored to VI before each sub-pulse.
      - read bench (word of eight zeros), margin bench
      - holds, 0 bit errors at all five corners on the whole macro, and
-       491 mV least at sf_cold in the margin bench
+       481.1 mV least at sf_cold in the margin bench
    * - R3
      - The VPP switch PMOS has twice its resistance at 125 C, and seven
        sinking columns leave the last intact fuse under 3.0 V.
@@ -49,7 +52,7 @@ hold, and "not built" means the bench comes with later work.
      - The drop is budgeted at every corner at VPPE 3.14 V. The VPPE leg is
        sized for 560 uA at the hot corners.
      - program bench (selected_min_v), seven columns blown and one intact
-     - holds, 3.11 V least (ff_hot, VPPE 3.14 V)
+     - holds, 3.1149 V least (ff_hot, VPPE 3.14 V)
    * - R4
      - Lines at VI while VPP is still at VDD forward-bias the drains of the
        PMOS devices on VPP.
@@ -66,36 +69,42 @@ hold, and "not built" means the bench comes with later work.
        while it is at VI. The programming BLs float from S2 until their SL
        returns to VI in S5.
      - program bench, seven of eight columns blown before
-     - holds at every corner, 3.11 V least on the selected fuse
+     - holds at every corner, 3.1149 V least on the selected fuse
    * - R6
      - A reset in a pulse lets BUSY fall with VPP near VPPE, and a READ then
        biases the SLs from VPP.
      - serious
      - The VPP switch reports VPP_LO and VPP_HI. BUSY stays high until VPP_LO
        and a READ is accepted only with VPP_LO.
-     - reset bench (reset in a sub-pulse, then a READ)
-     - not built, comes with the corners work
+     - reset bench (reset in S4, then a READ as soon as BUSY falls),
+       reset_fuse and reset_read at ss_cold and ff_hot
+     - the READ after the reset is correct (reset_read met). Open:
+       intact fuses see 2.07 V (ss_cold) and 2.19 V (ff_hot) against 1.8 V,
+       because the SLs at VI reach VSS before the SL at VPPE with its blown
+       nodes (notes/reset-in-s4.md)
    * - R7
      - At power-up with VPPE present a level shifter can put VPPE on the lines.
      - serious
      - A VDD-good detector in the VPPE domain holds the VPPE leg off until VDD
        is up and RSTB is released.
-     - power-up bench
-     - not built, comes with the corners work
+     - power-up bench, powerup_fuse and powerup_hv_gate at ss_cold and
+       ff_hot
+     - holds, no fuse above 0.14 V and sg13_hv stress under 3.56 V
    * - R8
      - A sequencer with registered A and DIN leaks about 3 uA at ff_hot.
      - serious
      - A and DIN are not registered. The sequencer has 18 flip-flops, and the
        standby bench prints the split of the idle current.
      - standby bench (standby_current)
-     - holds at ff_hot, 4.13 uA of which the logic takes 3.02 uA
+     - holds at ff_hot, 3.91 uA of which the logic takes 3.02 uA against
+       the plan's 1 uA (signoff/pending)
    * - R9
      - The CI run needs more than 30 minutes on 8 cores.
      - serious
      - One column in the margin bench, one operation in the program bench, two
        rows in the write-and-read bench, faults aimed at short benches.
      - CI run time in the README
-     - open: the CI run took 73 minutes and 462 CPU minutes on
+     - open: the CI run took 43 min 55 s and 255 CPU minutes on
        8 cores, against 30 minutes and 200 CPU minutes
    * - R10
      - sg13_hv devices see up to 3.46 V gate-source in program, above the
@@ -104,23 +113,29 @@ hold, and "not built" means the bench comes with later work.
      - Switching sg13_hv devices are drawn at L of 0.6 um (NMOS) and 0.5 um
        (PMOS). The access device sees high gate-source only with drain and
        source near 0 V.
-     - program bench (hv_gate_max_v printed)
-     - open: up to 4.41 V (sf_cold, VPPE 3.46 V), traced in earlier runs to
-       the VPP_HI detector and its status shifter while VPP rises
+     - program bench, program_hv_gate at every corner and both VPPE (held
+       for 1 ns, at most 3.56 V)
+     - open: the VPP switch, inhibit, WL drivers and column controls now
+       stay under 3.56 V (4.41 V before). The column drivers' data nodes
+       and the shared LVI_H line still reach 3.584 V at ff_hot and
+       VPPE 3.46 V (notes/vppsw-hv-gate-stress.md)
    * - R11
      - The falling WL in S1 kicks each isolated node about 0.45 V below VI, and
        a minimum fuse gate gives back too little at S3.
      - serious
      - The fuse gate is sized so that Cg(VPPE - VI) exceeds Cov(VI + Vth).
      - program bench (unselected_max_v, node_s4 printed)
-     - holds, every floating node 61 mV or more above VI at S4
+     - holds, every floating node 21.9 mV or more above VI at S4 on the
+       extracted column with its well junction (fs_hot, VPPE 3.14 V)
    * - R12
      - The SL returning from VPPE straight to VI dumps about 1 pC into VI.
      - serious
      - In S5 the SL goes to VSS for one cycle before VI.
      - program bench and program_full bench (unselected_max_v, VI printed)
-     - open: VI rises 54 mV to 106 mV over the corners when all WLs return
-       in S6
+     - holds, VI at the S1 edge is printed by both program benches, and the
+       divider's 40 mismatch seeds stay within -4.8 mV and +3.3 mV of VPPE/2 at
+       ss_cold and ff_hot (vi_divider). The unselected fuses stay under
+       1.8 V with that spread added (1.7469 V and 1.7399 V most)
    * - R13
      - The per-run CPU caps add up to more than the CI budget.
      - minor
@@ -128,7 +143,7 @@ hold, and "not built" means the bench comes with later work.
        35 CPU hours, so the program, read and wr benches now run the
        sequencer's gate netlist in Icarus (notes/ci-run-time.md).
      - CI run time in the README
-     - open: the CI run took 73 minutes and 462 CPU minutes on
+     - open: the CI run took 43 min 55 s and 255 CPU minutes on
        8 cores, against 30 minutes and 200 CPU minutes
    * - R14
      - The exit step took every BL to VSS with all WLs on and the SLs at VI.
@@ -145,5 +160,92 @@ hold, and "not built" means the bench comes with later work.
        1.8 V limit.
      - program_full bench (program_full_unselected, ss_cold and ff_hot at
        VPPE 3.46 V)
-     - held for the plan (1.96 V at ff_hot). Fixed in step S5, see notes.
-       Now 1.75 V at ff_hot and at ss_cold
+     - holds, 1.7399 V at ff_hot and 1.7328 V at ss_cold on the extracted
+       column
+   * - R15
+     - signoff hands a deck the listed column, while the array netlists
+       came from the schematic at build time. With the column drawn, every
+       patterned bench would read all cells as state 11.
+     - serious
+     - Every bench that needs a fuse pattern builds its array from the
+       netlist that signoff hands it, one copy of the column for each
+       column, with the blown fuses found by their nets. The generator fails
+       unless it replaced exactly as many devices as the pattern blows.
+     - read, wr, program, iread and standby on the extracted column, tests
+       of tools/pattern.py on a flat extracted netlist and a garbled one
+     - holds
+   * - R16
+     - The model rows carry no samples, so 32 sense amplifiers come out
+       identical in the model bench.
+     - serious
+     - Sigma from mismatch draws with a fixed seed, trip and DLINE-level
+       spread, intact-fuse leakage.
+     - model bench
+     - not built, comes with the model
+   * - R17
+     - A model with one 80 fF node lets DLINE fall too early at the cold
+       corners.
+     - serious
+     - Two nodes, BL and DLINE, joined by a table of the isolation
+       device's current.
+     - model bench (model_agreement)
+     - not built, comes with the model
+   * - R18
+     - VI at the S1 edge was budgeted only above VPPE/2, while the S5
+       return of eight columns dips it.
+     - serious
+     - VI at the S1 edge is printed by the program benches, within 20 mV of
+       VPPE/2, and the divider's mismatch is run.
+     - program and program_full benches, inhibit bench (vi_divider)
+     - holds, as R12
+   * - R19
+     - Without taps the cell wells float and the kit's latch-up rule flags
+       every NMOS of the column.
+     - serious
+     - An ntap in every cell well inside the pitch, ptaps within 20 um of
+       every NMOS, and the well's junction to the substrate estimated at
+       7 fF for each cell node.
+     - DRC and LVS of otp_column, program benches on the extracted column
+     - holds, DRC clean and LVS matched
+   * - R20
+     - In a configuration of kind analog a bench cell with no layout fails
+       its row for good.
+     - serious as written
+     - otp_column is the margin bench's only cell, and the bench brings in
+       the schematic drivers itself.
+     - signoff/otp_column.toml
+     - holds, dline_margin met on the extracted column
+   * - R21
+     - A one-edge slip of the sinks in S5 keeps the order of steps and draws
+       up to 640 uA from VI.
+     - serious
+     - The array model asserts the bias rules on every cycle, and the
+       planted logic fault is such a slip.
+     - logic bench, logic fault
+     - not built, comes with the logic bench
+   * - R22
+     - The clocked inverter has no input pair, so its trip point moves with
+       the skewed corners and VDD.
+     - minor
+     - The design margin counts the systematic shift. The two input devices
+       share one slot, 2 um apart.
+     - margin bench at every corner
+     - holds, the trip point is printed and the margin met at every corner
+   * - R23
+     - The plan's rule for the sinks contradicted the new S5.
+     - minor
+     - The sinks are on only with the SL at VPPE or falling to VSS, never at
+       VI and never with the pass on.
+     - logic bench assertions
+     - not built, comes with the logic bench
+   * - R24
+     - The CPU budget of 200 minutes gave no cuts against the 442 minutes
+       measured.
+     - minor
+     - The 30-minute aim stands, with a ceiling of 60 minutes for the drawn
+       column and the 120-minute landing limit. The column driver was cut to
+       55 devices, the wr bench programs one row, the margin bench trips
+       coarse then fine, and the kit-cell benches run without KLU.
+     - CI run time in the README
+     - open against the aim, 43 min 55 s and 255 CPU minutes, under the
+       60-minute ceiling

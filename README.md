@@ -21,75 +21,93 @@ READ -->|  cells)    |            | WL0..WL15
 PGM --->|            |     +------+------+------+-- ... --+------+
         +-----+------+     | col0 | col1 | col2 |         | col7 |  otp_column: 16 cells,
               |            | drv0 | drv1 | drv2 |         | drv7 |  BL precharge, isolation,
-        +-----+------+     +--+---+--+---+--+---+-- ... --+--+---+  DLINE load, sense amplifier
-        | otp_inhibit|--VI--->|      |      |                |      otp_coldrv: SL drivers,
-        | VI = VPPE/2|       DOUT0  DOUT1  DOUT2           DOUT7    BL pass and sink
+              |            +--+---+--+---+--+---+-- ... --+--+---+  DLINE load, sense amplifier
+              +----------->|  otp_colctl (shared controls) |         otp_coldrv: SL drivers,
+        +------------+     +--+-----------------------------+         BL pass and sink
+        | otp_inhibit|--VI--->|      |      |                |
+        | VI = VPPE/2|       DOUT0  DOUT1  DOUT2           DOUT7
         +------------+
 ```
 
+The column drivers hold 55 thick-oxide devices each. The controls that are the same for every column (type selects, VI and VPPE enables, sink and pass timing) are decoded once in otp_colctl and shifted to VPP there, so that the macro holds about 2300 MOS devices without the sequencer.
+
+## Drawn column
+
+The column is drawn in Magic by layout/otp_column.tcl from the kit's device generators. It is one flat cell of 7.2 um by 64.82 um (466.7 um²). The sixteen cells stack along the bitline at a pitch of 2.92 um, each in its own n-well with an ntap, and the periphery (BL precharge, isolation, DLINE precharge and load, sense amplifier and output latch) sits below cell 0 with ptaps near every NMOS. Every line that crosses the column ends at both edges, so columns abut.
+
+![otp_column](doc/otp_column.png)
+
+The picture is drawn by layout/png.py from the GDS that `make layout` writes (`make png`), with the column turned on its side. DRC is clean, LVS matches the schematic, and Magic's extraction gives 75.7 fF of wiring capacitance in the whole column (BL 14.8 fF, DLINE 3.4 fF, SLG and SLA 10.8 fF, SLB 13.0 fF, CI run below). Magic gives no well capacitance for this kit, so the array generator adds 7 fF from every cell node to VSS, the kit's well diode at VI (notes/column-layout.md).
+
+Every whole-macro bench simulates the extracted column. The benches that need a fuse pattern build the array from the netlist that signoff hands them, one copy of the column for each column, and put a resistor in place of each blown fuse, found by its nets (tools/pattern.py). The column drivers, column controls, WL drivers, row decoder, VPP switch and inhibit are simulated from their schematics.
+
 ## Results
 
-Each figure below comes from the fourth and last CI run of 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/hulotp.toml -j 8` on this machine), on the schematic: xschem netlists of the leaf cells and the synthesised sequencer. The iread and standby benches simulate the sequencer as kit cells at transistor level, so that the logic's current counts. The program and program_full benches run its gate netlist in Icarus through ngspice's d_cosim. The read bench and both runs of the wr bench take the gate netlist too, and run again with the kit cells when a run stops early with a timestep too small (notes/bench-operating-point-cold.md). The two forms agreed where we compared them.
+Each figure below comes from the CI run of 2026-12-23 at commit 7a7c388 (`.ci/run` on a clean clone with an empty HOME, 8 cores), on the extracted column with the rest of the macro from its schematics. The read, wr, program, program_full and reset benches run the sequencer's gate netlist in Icarus through ngspice's d_cosim. The iread, standby, power-up and program_cells benches simulate the sequencer as kit cells at transistor level.
 
-| Figure | Corner | Kit cells | Gate netlist in Icarus | Runs |
+| Row | Figure | Limit | Corners | Result |
 |---|---|---|---|---|
-| program selected_min_v | tt, VPPE 3.14 V | 3.1186 V | 3.1188 V | signoff sim, one each |
-| program unselected_max_v | tt, VPPE 3.14 V | 1.5879 V | 1.5879 V | signoff sim, one each |
-| program_full unselected_max_v | ff_hot, VPPE 3.46 V | 1.7548 V | 1.7549 V | signoff sim, one each |
-| read access_ns | ss_cold | 23.20 ns | 22.59 ns | first and fourth CI run of 2026-12-23 |
+| read_pattern | read.bit_errors | 0 bits | all five | met, 0 at every corner |
+| access_time | read.access_ns | at most 40 ns | all five | met, 22.699 ns most (ss_cold), 22.508 ns least (ff_hot) |
+| dline_margin | margin.dline_margin_mv | at least 200 mV, 40 seeds | all five | met, 481.1 mV least (sf_cold), 563.3 mV least at tt |
+| read_current | iread.avg_ua | at most 20 uA | tt | met, 8.32 uA (idle with the clock running 2.05 uA) |
+| standby_current | standby.idd_ua | at most 5 uA | ff_hot | met, 3.91 uA (logic 3.02 uA) |
+| program_selected | program.selected_min_v | at least 3.0 V | all five, VPPE 3.14 V and 3.46 V | met, 3.1149 V least (ff_hot, 3.14 V) |
+| program_unselected | program.unselected_max_v | at most 1.8 V | all five, both VPPE | met, 1.7469 V most (ff_hot, 3.46 V) |
+| program_lv_stress | program.lv_max_v | at most 1.32 V | all five, both VPPE | missed at ff_hot, 1.3211 V (VPPE 3.46 V) and 1.3210 V (3.14 V), met at the other four (1.2013 V most, tt) |
+| function_typical, function | wr.bit_errors | 0 bits | tt, all five | met, 0 at every corner |
+| program_full_unselected | program_full.unselected_max_v | at most 1.8 V | ss_cold and ff_hot, VPPE 3.46 V | met, 1.7399 V at ff_hot, 1.7328 V at ss_cold |
+| program_hv_gate | program.hv_gate_max_v | at most 3.56 V | all five, both VPPE | missed at every corner at VPPE 3.46 V (3.5624 V at tt to 3.584 V at ff_hot), met at 3.14 V (3.3048 V most) |
+| program_cells | program_cells.lv_max_v | at most 1.32 V | ff_hot, VPPE 3.46 V | missed, 1.4557 V |
+| reset_fuse | reset.fuse_max_v | at most 1.8 V | ss_cold and ff_hot, VPPE 3.46 V | missed, 2.066 V (ss_cold) and 2.1885 V (ff_hot) |
+| reset_read | reset.bit_errors | 0 bits | ss_cold and ff_hot, VPPE 3.46 V | met, 0 at both |
+| powerup_fuse | powerup.fuse_max_v | at most 1.8 V | ss_cold and ff_hot, VPPE 3.46 V | met, 0.1385 V most (ss_cold) |
+| powerup_hv_gate | powerup.hv_gate_max_v | at most 3.56 V | ss_cold and ff_hot, VPPE 3.46 V | met, 3.5231 V most (ff_hot) |
+| vi_divider | inhibit.vi_error_mv | within 20 mV, 40 seeds | ss_cold and ff_hot, VPPE 3.46 V | met, -4.809 mV to 3.262 mV |
+| model_agreement, model_30k | model | 15 %, 1e-9 | | not built |
+| logic_bench, logic_reset, flow rows | logic, flow | | | not built |
 
-The read figures of that last row come from two designs, before and after the thick-oxide stacks of the row decoder, which slowed WLSEL to WL by 0.9 ns at ss_cold in a block run (notes/program-lv-stress.md). The gate netlist leaves out the kit cells' delay and drive.
+The rows from program_full_unselected down are the project's own, beside the specification's. The whole-macro configuration ended SIGNOFF OPEN, with every miss listed in signoff/pending, and its planted fault (the VPP_HI detector biased from VDD) was caught. The column's configuration (signoff/otp_column.toml) ended SIGNOFF PASS with DRC, LVS, extraction and the dline_margin row, and its planted fault (two cell wells merged) failed LVS.
 
-| Row | Figure | Limit | Corners | Source | Status |
-|---|---|---|---|---|---|
-| read_pattern | read.bit_errors | 0 bits | all five | schematic | met, 0 at every corner |
-| access_time | read.access_ns | at most 40 ns | all five | schematic | met, 22.70 ns most (fs_hot, kit cells), 22.59 ns at ss_cold, 22.51 ns at tt |
-| dline_margin | margin.dline_margin_mv | at least 200 mV, 40 seeds | all five | schematic, the column is not drawn yet | met, 470 mV least (fs_hot), 491 mV at sf_cold, 509 mV at ss_cold, 552 mV at tt, 611 mV at ff_hot |
-| read_current | iread.avg_ua | at most 20 uA | tt | schematic, kit cells | met, 8.35 uA (idle with the clock running 2.26 uA) |
-| standby_current | standby.idd_ua | at most 5 uA | ff_hot | schematic, kit cells | met, 4.13 uA (logic 3.02 uA) |
-| program_selected | program.selected_min_v | at least 3.0 V | all five, VPPE 3.14 V and 3.46 V | schematic | met, 3.11 V least (ff_hot, 3.14 V) |
-| program_unselected | program.unselected_max_v | at most 1.8 V | all five, VPPE 3.14 V and 3.46 V | schematic | met, 1.758 V most (ff_hot, 3.46 V) |
-| program_lv_stress | program.lv_max_v | at most 1.32 V | all five, VPPE 3.14 V and 3.46 V | schematic, without the sequencer's cells | missed at ff_hot, 1.3318 V at 3.46 V and 1.3308 V at 3.14 V, met at the other four (1.2193 V most, tt) |
-| function_typical, function | wr.bit_errors | 0 bits | tt, all five | schematic | met, 0 at every corner, 12 fuses blown in two rows (access 22.59 ns most, ss_cold) |
-| program_full_unselected | program_full.unselected_max_v | at most 1.8 V | ff_hot and ss_cold, VPPE 3.46 V | schematic | met, 1.7549 V at ff_hot, 1.7493 V at ss_cold |
-| model_agreement, model_30k | model | 15 %, 1e-9 | | | not built |
-| logic_bench, logic_reset, flow rows | logic, flow | | | | not built |
+The program benches also print VI at the S1 edge, which stayed within -3.39 mV and +1.85 mV of VPPE/2 at every corner. With the divider's mismatch added, the highest unselected fuse stays under 1.76 V.
 
-The read at fs_hot stopped early with the gate netlist in Icarus and ran again with the kit cells. Every other read, program and wr run took the gate netlist.
+The iread bench simulates each of its four reads in a 100 ns segment and counts the other 900 ns of each 1 us gap at the current of the segment's last 40 ns. `make iread-full` simulates the whole 4 us instead. It gave 8.375 uA on average and 2.15 uA in the idle gaps, against 8.323 uA and 2.05 uA from the segments (signoff sim at tt, extracted column, sequencer as kit cells, 67 minutes on one thread, run by hand on 2026-12-23).
 
-Before the thick-oxide stacks of the row decoder and of the SL pull-down gates, lv_max_v reached 1.45 V at tt (first CI run of 2026-12-23). Floating nodes inside their series stacks were coupled 0.25 V past a rail and stayed there. At ff_hot VDD is 1.32 V, the limit itself, and driven nodes that an HV edge kicks a few millivolts past VDD settle more slowly than 1 ns (notes/program-lv-stress.md). The benches with the gate netlist in Icarus do not see the sequencer's own cells, which gave 1.48 V at tt at transistor level. The program runs also print the highest sg13_hv gate-source voltage, 4.41 V at sf_cold and VPPE 3.46 V, and a VI rise of 54 mV to 106 mV when all word lines return in S6. These stand open in signoff/pending.
+The misses, their causes and the attempts so far stand in signoff/pending and in notes/. In short, DLINE rises about 1 mV past VDD for more than 1 ns at ff_hot, the column drivers' data nodes are kicked above VPP at VPPE 3.46 V, the kit's four-input gates of the sequencer pull their stack nodes below VSS, and a reset in S4 lets the SLs at VI fall before the SL at VPPE. The sequencer draws 3.02 uA in standby at ff_hot against the plan's 1 uA, inside the 5 uA limit.
 
-The iread bench simulates each of its four reads in a 100 ns segment and counts the other 900 ns of each 1 us gap at the current of the segment's last 40 ns, when the clock gate holds the sequencer still. We have not compared it with a run of the whole 4 us.
-
-The other target of the plan that these runs miss is the logic's share of standby current (3.02 uA at ff_hot against a 1 uA budget, 4.13 uA in all).
+We also ran the read, program, margin, inhibit and power-up benches once at four crossings of the ranges, outside CI (notes/crossings.md). Every block kept working there, and the only misses of rows were those above. The power-up bench, which holds no row on sg13_lv stress, printed 1.67 V between two internal nodes of one of the sequencer's kit flip-flops at the slow process, -40 C and VDD 1.32 V.
 
 ## Simulation time
 
-Each whole-macro bench spends most of its time in the kit's PSP model, about 11 us for each device and Newton iteration, so about 40 ms for each iteration of the 3550 MOS devices of the macro with the sequencer at transistor level (2360 with it in Icarus). The benches run gear at reltol 1e-3, and iread and standby at 1e-4. The times are those of one run on one thread, with eight runs at once on the 8 cores of this machine, from the CI run above.
+Each whole-macro bench spends most of its time in the kit's PSP model, about 11 us for each device and Newton iteration. The benches run gear at reltol 1e-3, the kit-cell benches without KLU. The times below are those of one run on one thread in the CI run above, with up to sixteen runs at once on the 8 cores of this machine.
 
-| Bench | Simulated | Time of one run | Target of the plan |
+| Bench | Simulated | Runs | Time of one run |
 |---|---|---|---|
-| read | 1.05 us, 32 reads at 200 MHz | 20 min with the gate netlist in Icarus, 50 min at fs_hot (a try that stopped, then the kit cells) | 6 min |
-| iread | 0.53 us, four reads in 100 ns segments, reltol 1e-4 | 31 min at tt | |
-| standby | 2.12 us, reltol 1e-4 | 11 min at ff_hot | |
-| program | 12.1 us, one operation at 10 MHz | 10 to 12 min | 3 min |
-| program_full | 12.1 us | 10 to 11 min | 3 min |
-| wr | 23.5 us of program and 0.21 us of read | 22 to 26 min | 5 min |
-| margin | one 0 and one 1 read, and a DC sweep of the trip point | 12 to 24 s a sample | 10 s |
+| read | 1.05 us, 32 reads at 200 MHz | 5 | 15.5 to 16.7 min, sharing the cores with the margin samples |
+| margin (column) | one 0 and one 1 read, and a trip sweep | 200 | 17 s to 57 s, sharing the cores with the reads |
+| program | 12.1 us, one operation at 10 MHz | 10 | 5.2 to 6.7 min (8.8 and 11.3 min at tt, sharing the cores) |
+| wr | one row programmed, then read | 5 | 6.7 to 7.3 min |
+| program_cells | 12.1 us, kit cells | 1 | 18.1 min |
+| iread | four reads in 100 ns segments, kit cells | 1 | 15.6 min, sharing the cores |
+| program_full | 12.1 us | 2 | 5.8 to 6.1 min |
+| reset | a program operation reset in S4, then a read | 2 | 5.2 to 5.7 min |
+| powerup | VDD ramp and release of RSTB, kit cells | 2 | 3.0 to 4.2 min |
+| standby | 2.12 us, kit cells | 1 | 6.4 min, sharing the cores |
+| inhibit | operating point of the divider | 80 | under 1 s |
 
-The whole CI run above took 73 minutes on the 8 cores of this machine and 462 CPU minutes (`time .ci/run`), against the plan's 30 minutes and 200 CPU minutes. The sign-off part took 64 minutes and the planted fault 10 minutes. The budget stands open in signoff/pending, and notes/ci-run-time.md keeps the earlier runs and what remains to cut.
+The whole CI run took 43 min 55 s on 8 cores and 255 CPU minutes (`/usr/bin/time` around `.ci/run`), against the plan's 30 minutes and 200 CPU minutes. The two configurations run side by side, so the first 12 minutes shared the cores two to one. That budget stands open in signoff/pending, and notes/ci-run-time.md keeps where the time goes.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this workplace (`signoff help`). It runs the benches of signoff/hulotp.toml at the corners of the locked specification, signoff/hulotp.limits.toml, and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
+The project needs `signoff`, the sign-off command of this workplace (`signoff help`). It runs the benches of signoff/hulotp.toml at the corners of the locked specification, signoff/hulotp.limits.toml, and holds each figure to its limit. signoff/otp_column.toml judges the drawn column against signoff/otp_column.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 
 ## Commands
 
-Both commands build everything from source on a fresh machine first (xschem netlists, the synthesised sequencer, the bench inputs and a Python environment with numpy and pytest).
+Both commands build everything from source on a fresh machine first (xschem netlists, the synthesised sequencer, the column's layout and a Python environment with numpy and pytest).
 
 | Command | What it does |
 |---|---|
-| `make read` | simulates a read of all 32 words of the whole macro at the typical corner (about 25 minutes) |
+| `make read` | simulates a read of all 32 words of the whole macro at the typical corner, on the extracted column |
 | `make test` | runs the tests of the project's measurement code, the tests that `.ci/run` calls |
 
-`.ci/run` runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`.ci/run` runs `make test`, then `signoff run` on both configurations in signoff/ side by side, and prints signoff/pending. Other targets are `make layout` (the column's Magic layout and GDS), `make png` (the picture above) and `make iread-full` (the read current over the whole 4 us at tt).

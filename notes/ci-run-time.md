@@ -60,3 +60,35 @@ These remain open, largest gain first.
 
 - A column driver with fewer devices. It has 154 a column, of which about 100 are logic at VDD and seven level shifters. About 80 would do, which takes about 17 % off every iteration.
 - The cause of the stops with a timestep too small. They repeat for a given netlist and form, but a small change of the netlist moves them, so no form is known to run every corner through.
+
+## Cuts for the drawn column
+
+The drawn column adds its extraction, the margin bench with real drivers and the review benches, so we cut the benches first.
+
+- The column driver went from 154 devices to 55, with the controls that every column shares decoded once in otp_colctl (119 devices). The macro holds about 2300 MOS devices without the sequencer, against 2360 before, although the WL drivers, the shared controls and the row decoder gained thick-oxide stacks.
+- The wr bench programs one row, whose eight columns hold all four states, in place of two.
+- The BL precharge shifter of the column driver no longer fights its read bypass (notes/coldrv-blpreb-timestep.md), and no read has stopped with a timestep too small since, so no read ran a second time.
+- The margin bench trips coarse and then fine near the trip, in place of one fine sweep.
+- The kit-cell benches run without KLU at reltol 1e-3 (notes/bench-kit-cells-solver.md).
+
+The CI run of 2026-12-23 at commit 7a7c388, on a clean clone with an empty HOME and 8 cores, took 43 min 55 s and 255 CPU minutes (`/usr/bin/time` around `.ci/run`), SIGNOFF OPEN for the macro and SIGNOFF PASS for the column. The two configurations ran side by side, so that the column's margin samples filled the cores for the first 12 minutes. A hand run of the 4 us read current (`make iread-full`) shared the machine at nice 19 for the first 41 minutes. The CI run before, at commit d112fbc with the configurations one after the other, took 45 min 20 s and 263 CPU minutes.
+
+| Bench | Runs | Run time of each, in this CI run | Share of all run time |
+|---|---|---|---|
+| read | 5 | 15.5 to 16.7 min, sharing the cores with the margin samples | 23 % |
+| margin (column) | 200 | 17 s to 57 s, sharing the cores with the reads | 27 % |
+| program | 10 | 5.2 to 6.7 min, 8.8 and 11.3 min for the two at tt, which shared the cores | 19 % |
+| wr | 5 | 6.7 to 7.3 min | 10 % |
+| program_cells | 1 | 18.1 min | 5 % |
+| iread | 1 | 15.6 min, sharing the cores | 5 % |
+| program_full | 2 | 5.8 to 6.1 min | 3 % |
+| reset | 2 | 5.2 to 5.7 min | 3 % |
+| powerup | 2 | 3.0 to 4.2 min | 2 % |
+| standby | 1 | 6.4 min, sharing the cores | 2 % |
+| inhibit | 80 | under 1 s | 0 % |
+
+The run times add up to 346 minutes, against 255 CPU minutes, because the runs of the first 12 minutes shared the cores two to one. The kit-cell program run is queued behind every row of the specification and starts at 23 minutes, so it sets the end of the run. These remain, largest gain first.
+
+- The read bench simulates 32 reads at 200 MHz for each corner. A read of each state in each column would take fewer.
+- The program bench runs both VPPE values at every corner, ten runs, as its rows ask.
+- The kit-cell program run could start first, if the project's rows were ordered so, which would end the run about 5 minutes sooner on 8 cores but cut no CPU time.
