@@ -35,4 +35,16 @@ With the VPP switch mended, the pairs above 3.56 V at sf_cold and VPPE 3.46 V la
 - When the shifter's input flips, the pull-down of the other side pulls its node from VPP to VSS. The drain of the cross-coupled PMOS that is still on falls with it, and its gate-drain capacitance pulls that PMOS's gate, the low node, 0.4 V below VSS for more than 1 ns. Slowing the fall of the turning-off input (0.3 um by 2 um NMOS in the inverters that drive it) changed little (3.709 V). A 3 um by 3 um MIM capacitor from each low-swinging node to VSS (CKYL, CKLV, CKSH, CKVS, CKBV) took them under 3.56 V.
 - The data nodes of the column driver are kicked above VPP by the gates of the VI passes and pull-downs when the lines under them move. MIM capacitors to VPP on d0h, d0l, d1h and d1l took the largest pair from 3.625 V to 3.604 V at ff_hot, where the shared LVI_H line, overshooting VPP by 0.17 V at the end of S5, is now as high. We then made those capacitors 5 um by 5 um and gave LVI_H 12 um by 12 um to VPP.
 
-The program_hv_gate row stays open with its figures in signoff/pending.
+## Status
+
+In the CI run of 2026-12-23 at commit 7a7c388 the row was met at every corner at VPPE 3.14 V (3.3048 V most, fs_hot) and missed at every corner at VPPE 3.46 V, by 2 mV to 24 mV.
+
+| Corner | VPPE 3.14 V | VPPE 3.46 V |
+|---|---|---|
+| tt | 3.2357 V | 3.5624 V |
+| ss_cold | 3.2502 V | 3.5795 V |
+| ff_hot | 3.2567 V | 3.5840 V |
+| sf_cold | 3.2405 V | 3.5636 V |
+| fs_hot | 3.3048 V | 3.5775 V |
+
+The four crossings of notes/crossings.md gave 3.5735 V to 3.5876 V. The row stays open with these figures in signoff/pending.
