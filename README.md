@@ -29,7 +29,7 @@ PGM --->|            |     +------+------+------+-- ... --+------+
         +------------+
 ```
 
-The column drivers hold 55 thick-oxide devices each. The controls that are the same for every column (type selects, VI and VPPE enables, sink and pass timing) are decoded once in otp_colctl and shifted to VPP there, so that the macro holds about 2300 MOS devices without the sequencer.
+The column drivers hold 55 thick-oxide devices each. The controls that are the same for every column (type selects, VI and VPPE enables, sink and pass timing) are decoded once in otp_colctl and shifted to VPP there, so that the macro holds 1788 MOS devices without the sequencer, against 2360 before the cut.
 
 ## Drawn column
 

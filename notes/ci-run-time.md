@@ -65,7 +65,7 @@ These remain open, largest gain first.
 
 The drawn column adds its extraction, the margin bench with real drivers and the review benches, so we cut the benches first.
 
-- The column driver went from 154 devices to 55, with the controls that every column shares decoded once in otp_colctl (119 devices). The macro holds about 2300 MOS devices without the sequencer, against 2360 before, although the WL drivers, the shared controls and the row decoder gained thick-oxide stacks.
+- The column driver went from 154 devices to 55, with the controls that every column shares decoded once in otp_colctl (119 devices). The macro holds 1788 MOS devices without the sequencer (the column's 88 and the driver's 55 eight times, the controls 119, sixteen WL drivers of 13, the row decoder 202, the VPP switch 98 and the inhibit 17), against 2360 before.
 - The wr bench programs one row, whose eight columns hold all four states, in place of two.
 - The BL precharge shifter of the column driver no longer fights its read bypass (notes/coldrv-blpreb-timestep.md), and no read has stopped with a timestep too small since, so no read ran a second time.
 - The margin bench trips coarse and then fine near the trip, in place of one fine sweep.
