@@ -10,7 +10,7 @@ plan found one more case, listed as S1. The architecture changes for the drawn
 column were reviewed in the same way, and R15 to R24 keep that result.
 
 Status says what a run of this design has shown so far. Unless a row names
-another run, it is the CI run of 2026-12-23 at commit 7a7c388, which ran every
+another run, it is the CI run of 2026-12-23 at commit fc9b5c2, which ran every
 bench at every corner of its rows on the extracted column, with the rest of the
 macro from its schematics (README, Results). The read, wr, program,
 program_full and reset benches ran the sequencer's gate netlist in Icarus, and
@@ -104,7 +104,7 @@ work.
      - One column in the margin bench, one operation in the program bench, two
        rows in the write-and-read bench, faults aimed at short benches.
      - CI run time in the README
-     - open: the CI run took 43 min 55 s and 255 CPU minutes on
+     - open: the CI run took 40 min 29 s and 237 CPU minutes on
        8 cores, against 30 minutes and 200 CPU minutes
    * - R10
      - sg13_hv devices see up to 3.46 V gate-source in program, above the
@@ -143,7 +143,7 @@ work.
        35 CPU hours, so the program, read and wr benches now run the
        sequencer's gate netlist in Icarus (notes/ci-run-time.md).
      - CI run time in the README
-     - open: the CI run took 43 min 55 s and 255 CPU minutes on
+     - open: the CI run took 40 min 29 s and 237 CPU minutes on
        8 cores, against 30 minutes and 200 CPU minutes
    * - R14
      - The exit step took every BL to VSS with all WLs on and the SLs at VI.
@@ -247,5 +247,5 @@ work.
        55 devices, the wr bench programs one row, the margin bench trips
        coarse then fine, and the kit-cell benches run without KLU.
      - CI run time in the README
-     - open against the aim, 43 min 55 s and 255 CPU minutes, under the
+     - open against the aim, 40 min 29 s and 237 CPU minutes, under the
        60-minute ceiling

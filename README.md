@@ -43,7 +43,7 @@ Every whole-macro bench simulates the extracted column. The benches that need a 
 
 ## Results
 
-Each figure below comes from the CI run of 2026-12-23 at commit 7a7c388 (`.ci/run` on a clean clone with an empty HOME, 8 cores), on the extracted column with the rest of the macro from its schematics. The read, wr, program, program_full and reset benches run the sequencer's gate netlist in Icarus through ngspice's d_cosim. The iread, standby, power-up and program_cells benches simulate the sequencer as kit cells at transistor level.
+Each figure below comes from the CI run of 2026-12-23 at commit fc9b5c2 (`.ci/run` on a clean clone with an empty HOME, 8 cores), on the extracted column with the rest of the macro from its schematics. The CI run at 7a7c388 before it, with the same circuits and benches, gave the same figures. The read, wr, program, program_full and reset benches run the sequencer's gate netlist in Icarus through ngspice's d_cosim. The iread, standby, power-up and program_cells benches simulate the sequencer as kit cells at transistor level.
 
 | Row | Figure | Limit | Corners | Result |
 |---|---|---|---|---|
@@ -83,19 +83,19 @@ Each whole-macro bench spends most of its time in the kit's PSP model, about 11 
 
 | Bench | Simulated | Runs | Time of one run |
 |---|---|---|---|
-| read | 1.05 us, 32 reads at 200 MHz | 5 | 15.5 to 16.7 min, sharing the cores with the margin samples |
-| margin (column) | one 0 and one 1 read, and a trip sweep | 200 | 17 s to 57 s, sharing the cores with the reads |
-| program | 12.1 us, one operation at 10 MHz | 10 | 5.2 to 6.7 min (8.8 and 11.3 min at tt, sharing the cores) |
-| wr | one row programmed, then read | 5 | 6.7 to 7.3 min |
-| program_cells | 12.1 us, kit cells | 1 | 18.1 min |
-| iread | four reads in 100 ns segments, kit cells | 1 | 15.6 min, sharing the cores |
-| program_full | 12.1 us | 2 | 5.8 to 6.1 min |
-| reset | a program operation reset in S4, then a read | 2 | 5.2 to 5.7 min |
-| powerup | VDD ramp and release of RSTB, kit cells | 2 | 3.0 to 4.2 min |
-| standby | 2.12 us, kit cells | 1 | 6.4 min, sharing the cores |
+| read | 1.05 us, 32 reads at 200 MHz | 5 | 15.0 to 16.1 min, sharing the cores with the margin samples |
+| margin (column) | one 0 and one 1 read, and a trip sweep | 200 | 15 s to 53 s, sharing the cores with the reads |
+| program | 12.1 us, one operation at 10 MHz | 10 | 5.0 to 6.0 min (8.3 and 10.7 min at tt, sharing the cores) |
+| wr | one row programmed, then read | 5 | 6.0 to 6.7 min |
+| program_cells | 12.1 us, kit cells | 1 | 15.4 min |
+| iread | four reads in 100 ns segments, kit cells | 1 | 15.0 min, sharing the cores |
+| program_full | 12.1 us | 2 | 4.9 to 5.0 min |
+| reset | a program operation reset in S4, then a read | 2 | 4.6 to 4.9 min |
+| powerup | VDD ramp and release of RSTB, kit cells | 2 | 2.6 to 3.7 min |
+| standby | 2.12 us, kit cells | 1 | 6.5 min, sharing the cores |
 | inhibit | operating point of the divider | 80 | under 1 s |
 
-The whole CI run took 43 min 55 s on 8 cores and 255 CPU minutes (`/usr/bin/time` around `.ci/run`), against the plan's 30 minutes and 200 CPU minutes. The two configurations run side by side, so the first 12 minutes shared the cores two to one. That budget stands open in signoff/pending, and notes/ci-run-time.md keeps where the time goes.
+The whole CI run took 40 min 29 s on 8 cores and 237 CPU minutes (`/usr/bin/time` around `.ci/run`), against the plan's 30 minutes and 200 CPU minutes. The run at 7a7c388 took 43 min 55 s and 255 CPU minutes, with a hand run sharing the machine. The two configurations run side by side, so the first 12 minutes shared the cores two to one. That budget stands open in signoff/pending, and notes/ci-run-time.md keeps where the time goes.
 
 ## Sign-off
 

@@ -71,7 +71,7 @@ The drawn column adds its extraction, the margin bench with real drivers and the
 - The margin bench trips coarse and then fine near the trip, in place of one fine sweep.
 - The kit-cell benches run without KLU at reltol 1e-3 (notes/bench-kit-cells-solver.md).
 
-The CI run of 2026-12-23 at commit 7a7c388, on a clean clone with an empty HOME and 8 cores, took 43 min 55 s and 255 CPU minutes (`/usr/bin/time` around `.ci/run`), SIGNOFF OPEN for the macro and SIGNOFF PASS for the column. The two configurations ran side by side, so that the column's margin samples filled the cores for the first 12 minutes. A hand run of the 4 us read current (`make iread-full`) shared the machine at nice 19 for the first 41 minutes. The CI run before, at commit d112fbc with the configurations one after the other, took 45 min 20 s and 263 CPU minutes.
+The CI run of 2026-12-23 at commit 7a7c388, on a clean clone with an empty HOME and 8 cores, took 43 min 55 s and 255 CPU minutes (`/usr/bin/time` around `.ci/run`), SIGNOFF OPEN for the macro and SIGNOFF PASS for the column. The two configurations ran side by side, so that the column's margin samples filled the cores for the first 12 minutes. A hand run of the 4 us read current (`make iread-full`) shared the machine at nice 19 for the first 41 minutes. The CI run before, at commit d112fbc with the configurations one after the other, took 45 min 20 s and 263 CPU minutes. A further CI run at commit fc9b5c2, in which only documents had changed and nothing else ran on the machine, took 40 min 29 s and 237 CPU minutes and gave the same figures.
 
 | Bench | Runs | Run time of each, in this CI run | Share of all run time |
 |---|---|---|---|
