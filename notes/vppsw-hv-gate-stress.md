@@ -35,6 +35,16 @@ With the VPP switch mended, the pairs above 3.56 V at sf_cold and VPPE 3.46 V la
 - When the shifter's input flips, the pull-down of the other side pulls its node from VPP to VSS. The drain of the cross-coupled PMOS that is still on falls with it, and its gate-drain capacitance pulls that PMOS's gate, the low node, 0.4 V below VSS for more than 1 ns. Slowing the fall of the turning-off input (0.3 um by 2 um NMOS in the inverters that drive it) changed little (3.709 V). A 3 um by 3 um MIM capacitor from each low-swinging node to VSS (CKYL, CKLV, CKSH, CKVS, CKBV) took them under 3.56 V.
 - The data nodes of the column driver are kicked above VPP by the gates of the VI passes and pull-downs when the lines under them move. MIM capacitors to VPP on d0h, d0l, d1h and d1l took the largest pair from 3.625 V to 3.604 V at ff_hot, where the shared LVI_H line, overshooting VPP by 0.17 V at the end of S5, is now as high. We then made those capacitors 5 um by 5 um and gave LVI_H 12 um by 12 um to VPP.
 
+## Attempts
+
+Three attempts are recorded above, each with the runs that it gave.
+
+1. The VPP switch and the inhibit (reference capacitor, order of the status NOR, slow turn-off of the shifter inputs, shorter hold device). The pairs of the VPP switch went from 4.41 V to 3.51 V, and the worst pair moved into the drivers (3.716 V at sf_cold).
+2. MIM capacitors to VSS on the low-swinging nodes of the VDD-to-VPP shifters of the WL drivers and the column controls. Those pairs went under 3.56 V, and the worst pair moved into the data nodes of the column drivers (3.625 V at ff_hot).
+3. MIM capacitors to VPP on the data nodes of the column drivers and on LVI_H, first small, then 5 um by 5 um and 12 um by 12 um. The worst pair went to 3.584 V at ff_hot in CI.
+
+Each remaining pair is a node driven at VPP that a pass or pull-down gate kicks above VPP when the line under it moves. A capacitor to VPP divides the kick by the ratio of the two capacitances, so halving the 24 mV that is left needs about twice the capacitor area on every such node of the eight column drivers. We have not tried that.
+
 ## Status
 
 In the CI run of 2026-12-23 at commit 7a7c388 the row was met at every corner at VPPE 3.14 V (3.3048 V most, fs_hot) and missed at every corner at VPPE 3.46 V, by 2 mV to 24 mV.
