@@ -17,7 +17,7 @@ def settings(monkeypatch, tmp_path, netlist=CASES / "extracted_column.spice"):
     for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
                         ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_VDD", "1.2"), ("PDK_ROOT", "/kits")):
         monkeypatch.setenv(name, str(value))
-    monkeypatch.setattr(wr, "harness", lambda *form: "* harness\n.include spice/hulotp.spice")
+    monkeypatch.setattr(wr, "harness", lambda *form: "* harness\n.include %s/spice/hulotp.spice" % ROOT)
 
 
 def fake_ngspice(monkeypatch, log, code=0):

@@ -276,6 +276,16 @@ def test_kit_cell_form_runs_without_klu(monkeypatch):
     assert " klu " not in cells
 
 
+def test_harness_includes_from_the_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "harness.spice").write_text("* harness\n.include spice/hulotp.spice\n"
+                                                      ".option method=gear klu reltol=1e-3\n")
+    monkeypatch.setattr(wr, "ROOT", str(tmp_path))
+    for form in ("cosim", "cells"):
+        assert ".include %s/spice/hulotp.spice" % tmp_path in wr.harness(form).splitlines()
+
+
 def test_harness_without_its_klu_option_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", "/kits")
     (tmp_path / "benches").mkdir()

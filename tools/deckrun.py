@@ -28,7 +28,7 @@ def echoed(deck):
 def compose(title, body, header, netlist, sequencer, array, stimulus, saves=None, reltol=None):
     """The whole deck: the bench's title and body around the macro, its array and its inputs."""
     deck = [title, '.include %s' % header, '.include %s' % netlist,
-            wr.harness(sequencer).replace('.include spice/', '.include %s/spice/' % ROOT)]
+            wr.harness(sequencer)]
     deck += ['.include %s' % path for path in wr.sequencer_files(sequencer)]
     deck += ['.include %s' % array, '.include %s' % stimulus]
     if saves:

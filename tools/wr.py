@@ -96,9 +96,11 @@ READ_TRIES = [('cosim', None), ('cells', None), ('cells', '1e-4')]
 
 
 def harness(sequencer='cosim'):
-    """The bench harness. With the kit cells the default solver takes the place of KLU."""
+    """The bench harness, with its includes from the project's root. With the kit cells the
+    default solver takes the place of KLU."""
     with open(os.path.join(ROOT, 'benches', 'harness.spice')) as handle:
         text = handle.read().replace('$PDK_ROOT', os.environ['PDK_ROOT'])
+    text = text.replace('.include spice/', '.include %s/spice/' % ROOT)
     if sequencer == 'cells':
         options = [line for line in text.splitlines() if line.startswith('.option') and ' klu ' in line]
         if len(options) != 1:
@@ -141,8 +143,7 @@ def simulate(workdir, name, header, netlist, array_text, sequence, control, step
         handle.write(stim.schedule(sequence).spice())
     for index, (sequencer, reltol) in enumerate(tries):
         deck = ['hulotp write and read, %s' % name, '.include %s' % header, '.include %s' % netlist,
-                harness(sequencer).replace('.include spice/', '.include %s/spice/' % ROOT)
-                                  .replace('.include build/', '.include %s/build/' % ROOT)]
+                harness(sequencer)]
         deck += ['.include %s' % path for path in sequencer_files(sequencer)]
         deck += ['.include %s' % array_path, '.include %s' % stimulus_path] + list(initial)
         deck += ['.tran %s {tstop}' % step, '.control'] + control + ['.endc', '.end']
