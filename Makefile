@@ -10,7 +10,7 @@ CELLS := otp_cell otp_column otp_coldrv otp_colctl otp_wldrv otp_rowdec otp_vpps
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists seq venv layout png test signoff read iread-full clean
+.PHONY: all netlists seq flow venv layout png test signoff read iread-full clean
 
 all: netlists seq venv layout
 
@@ -30,16 +30,28 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@test -s $@ || (echo "xschem wrote no netlist for $*" && exit 1)
 
 # SEQUENCER
+# The kit's stock OpenROAD flow places and routes the sequencer (flow/). The whole-macro
+# benches take what it routed, as kit cells at transistor level or as its final gate
+# netlist in Icarus. The flow keeps no track of its own settings, so a change reruns it whole.
 STDVERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/otp_seq/base
 seq: build/seq/otp_seq.spice build/seq/otp_seq_cosim.spice
-build/seq/otp_seq.v: rtl/otp_seq.sv syn/otp_seq.tcl
+flow: build/flow/done
+build/flow/done: rtl/otp_seq.sv $(wildcard flow/*)
+	rm -rf build/flow
+	@mkdir -p build/flow
+	flow/run finish $(CURDIR)/$(FLOW_RESULTS)/6_final.cdl > build/flow/run.log 2>&1 \
+		|| (tail -20 build/flow/run.log && exit 1)
+	touch $@
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.cdl $(FLOW_RESULTS)/6_final.def: build/flow/done
+build/seq/otp_seq.spice: $(FLOW_RESULTS)/6_final.cdl $(FLOW_RESULTS)/6_final.def $(FLOW_RESULTS)/6_final.v tools/seqnet.py
 	@mkdir -p build/seq
-	yosys -q -c syn/otp_seq.tcl -l build/seq/yosys.log
-build/seq/otp_seq.spice: build/seq/otp_seq.v tools/v2spice.py
-	python3 tools/v2spice.py build/seq/otp_seq.v --cells $(STDCELLS) --top otp_seq -o $@
-# Gate netlist for the program benches. Icarus cannot take the cells' edge paths with
-# ifnone, so the cells run without their specify blocks.
-build/seq/otp_seq.vvp: build/seq/otp_seq.v
+	python3 tools/seqnet.py --cdl $(FLOW_RESULTS)/6_final.cdl --def $(FLOW_RESULTS)/6_final.def \
+		--verilog $(FLOW_RESULTS)/6_final.v --rtl rtl/otp_seq.sv --cells $(STDCELLS) -o $@
+# Icarus cannot take the cells' edge paths with ifnone, so the cells run without their
+# specify blocks.
+build/seq/otp_seq.vvp: $(FLOW_RESULTS)/6_final.v
+	@mkdir -p build/seq
 	iverilog -g2012 -gno-specify -s otp_seq -o $@ $(STDVERILOG)/sg13g2_udp.v $(STDVERILOG)/sg13g2_stdcell.v $< \
 		2>&1 | { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
 	@test -s $@ || (echo "iverilog wrote no $@" && exit 1)
