@@ -50,9 +50,9 @@ build/seq/otp_seq.spice: $(FLOW_RESULTS)/6_final.cdl $(FLOW_RESULTS)/6_final.def
 		--verilog $(FLOW_RESULTS)/6_final.v --rtl rtl/otp_seq.sv --cells $(STDCELLS) -o $@
 # Icarus cannot take the cells' edge paths with ifnone, so the cells run without their
 # specify blocks.
-build/seq/otp_seq.vvp: $(FLOW_RESULTS)/6_final.v
+build/seq/otp_seq.vvp: $(FLOW_RESULTS)/6_final.v spice/otp_seq_cosim.v
 	@mkdir -p build/seq
-	iverilog -g2012 -gno-specify -s otp_seq -o $@ $(STDVERILOG)/sg13g2_udp.v $(STDVERILOG)/sg13g2_stdcell.v $< \
+	iverilog -g2012 -gno-specify -s otp_seq_cosim -o $@ $(STDVERILOG)/sg13g2_udp.v $(STDVERILOG)/sg13g2_stdcell.v $^ \
 		2>&1 | { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
 	@test -s $@ || (echo "iverilog wrote no $@" && exit 1)
 build/seq/otp_seq_cosim.spice: spice/otp_seq_cosim.spice.in build/seq/otp_seq.vvp

@@ -40,9 +40,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # OUTPUT DECODE
 # The hand-placed decode cells may be sized and buffered but never removed, cloned or
-# rewired, so the flow keeps its buffer removal, gate cloning and pin swapping off.
+# rewired, so the flow keeps its buffer removal, gate cloning and pin swapping off. The
+# timing-driven placer starts with remove_buffers, so placement is not timing-driven.
 export REMOVE_ABC_BUFFERS = 0
-export GPL_TIMING_DRIVEN = 0                 # its placer starts with remove_buffers
+export GPL_TIMING_DRIVEN = 0
 export SKIP_BUFFER_REMOVAL = 1
 export SKIP_GATE_CLONING = 1
 export SKIP_PIN_SWAP = 1
@@ -51,6 +52,14 @@ export SKIP_PIN_SWAP = 1
 # The cells' Liberty limits fanout to 8, on the clock too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_2
+
+# LEAKAGE
+# Standby current at ff_hot is mostly the sequencer's leakage. The ports connect inside
+# the macro, so they get no buffers, and synthesis maps for area, which leaves out the
+# large drivers that its speed script puts on the step bits.
+export DONT_BUFFER_PORTS = 1
+export ABC_AREA = 1
 
 # Port budgets count from the built tree, so timing is repaired once the SDC is read again.
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -61,8 +70,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SKIP_REPORT_METRICS = 1
 
 # FILL
-# Decap cells left out, so that every cell of the routed block has a SPICE view that
-# draws no extra leakage in the standby bench.
+# Decap cells are left out, so the routed block holds no devices beyond its logic.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # NETLIST

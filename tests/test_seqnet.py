@@ -118,3 +118,13 @@ def test_lost_or_changed_decode_cell_is_named(final):
 def test_rtl_without_kit_cells_fails():
     with pytest.raises(seqnet.NetlistError):
         seqnet.kept("module m; endmodule\n", "")
+
+
+def test_cosim_wrapper_takes_the_order_of_the_bridges():
+    deck = (ROOT / "spice" / "otp_seq_cosim.spice.in").read_text()
+    inputs = re.search(r"^ain \[(.*?)\]", deck, re.M).group(1).split()
+    outputs = re.search(r"^\+ \[(.*?)\] seq_out", deck, re.M).group(1).split()
+    wrapper = (ROOT / "spice" / "otp_seq_cosim.v").read_text()
+    ports = re.findall(r"^\s*(input|output)\s+wire\s+(\w+)", wrapper, re.M)
+    assert [name for _, name in ports] == inputs + outputs == seqnet.PORTS[:-2]
+    assert [kind for kind, _ in ports] == ["input"] * 6 + ["output"] * 16

@@ -10,4 +10,4 @@ RSTB reaches the output decode directly, so that every control goes idle as soon
 
 ## Fix
 
-The SDC declares the path from RSTB to the outputs false, with that reason beside it. Recovery and removal of RSTB at the flops stay timed against the same 2 ns budget. The routed block then has 1.396 ns of setup slack at the slow corner (flow bench, run /work/runs/flow/tt).
+The SDC declares the path from RSTB to the outputs false, with that reason beside it. Recovery and removal of RSTB at the flops stay timed against the same 2 ns budget. The routed block then has 1.398 ns of setup slack at the slow corner (flow bench, run /work/runs/flow/tt).
