@@ -7,7 +7,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-DESIGNS = {'rtl': 'rtl/otp_seq.sv', 'gates': 'build/seq/otp_seq.v'}
+DESIGNS = {'rtl': 'rtl/otp_seq.sv', 'gates': 'build/flow/results/ihp-sg13g2/otp_seq/base/6_final.v'}
 BENCHES = {
     'bench': ('otp_seq_tb', ['benches/otp_array_model.sv', 'benches/otp_seq_tb.sv']),
     'reset': ('otp_seq_reset_tb', ['benches/otp_seq_reset_tb.sv']),
