@@ -10,7 +10,7 @@ CELLS := otp_cell otp_column otp_coldrv otp_colctl otp_wldrv otp_rowdec otp_vpps
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists seq venv layout png test signoff read iread-full clean
+.PHONY: all netlists seq venv layout png test signoff read iread-full model-sweep clean
 
 all: netlists seq venv layout
 
@@ -80,6 +80,13 @@ read: all
 # bench. It takes about an hour on one thread and is not part of CI.
 iread-full: all
 	signoff sim signoff/hulotp.toml iread_full --corner tt
+
+# Margin and error probability against fuse resistance from 1 kOhm to 1 MOhm at every corner,
+# from the tables that the model bench wrote in a signoff run. MODEL_RUNS names the folder of
+# a corner, with {corner} in place of its name. It draws the datasheet curve in doc/.
+MODEL_RUNS ?= build/signoff/hulotp/spec/model/{corner}
+model-sweep: venv
+	$(PYTHON) -m model.sweep --runs '$(MODEL_RUNS)' --table build/model/sweep.txt --plot doc/model_margin.png
 
 clean:
 	rm -rf build

@@ -102,8 +102,9 @@ def instance(name, cell, ports, nets, **values):
     return '%s %s %s' % (name, ' '.join(nets[port].format(**values) for port in upper), cell)
 
 
-def deck(header, netlist, drivers, array, ports, vdd):
-    """The margin deck. drivers are the paths of the driver netlists, ports their port lists."""
+def deck(header, netlist, drivers, array, ports, vdd, probes=(), after_read=()):
+    """The margin deck. drivers are the paths of the driver netlists, ports their port lists.
+    probes are more vectors to save, and after_read control lines that run after the read."""
     waves, constant, start, sense, stop = controls()
     lines = ['hulotp column margin, one 0 and one 1 read at 200 MHz',
              '.include %s' % header, '.include %s' % netlist]
@@ -135,8 +136,9 @@ def deck(header, netlist, drivers, array, ports, vdd):
               '* removes the singular matrices that KLU meets at nodes of the VPP switch that float.',
               '.option method=gear klu abstol=1e-10 rshunt=1e12 itl1=1000 itl4=40',
               '.control',
-              'save v(xcol.dline) v(saenb) v(dout)',
+              'save %s' % ' '.join(['v(xcol.dline)', 'v(saenb)', 'v(dout)'] + list(probes)),
               'tran 0.5n %.6g' % stop]
+    lines += list(after_read)
     half = '%.6g' % (vdd / 2)
     lines += ['meas tran vline%d find v(xcol.dline) when v(saenb)=%s fall=%d' % (i, half, i + 1)
               for i in range(len(sense))]
