@@ -251,8 +251,10 @@ def column_deck(header, netlist, read, path):
 # MISMATCH
 def mismatch_header(header):
     """The corner's header with the kit's mismatch sections of the MOS models and a fixed seed."""
+    with open(header) as handle:
+        text = handle.read()
     lines, swapped, seeded = [], 0, False
-    for line in open(header).read().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if len(words) == 3 and words[0].lower() == '.lib' and re.search(r'cornerMOS(lv|hv)\.lib$', words[1]):
             if not re.fullmatch(r'mos_(tt|ss|ff|sf|fs)', words[2]):
@@ -332,6 +334,8 @@ def main(argv=None):
         return 1
     for name, value in result:
         print('%s = %s' % (name, value))
+    print('model: noise_mv is an estimate from .noise at the trip point and kT/C of DLINE, since '
+          'the devices are silent in transient', file=sys.stderr)
     return 0
 
 

@@ -186,3 +186,11 @@ def test_no_resistance_reads_when_the_line_never_falls():
     data = rc_data()
     data["curves"]["i_access"]["values"] = [[0.0, 0.0], [0.0, 0.0]]
     assert equations.largest_resistance(tables.Tables(data)) == 0.0
+
+
+def test_echoed_values_and_a_garbled_one():
+    assert bench.echoed("level WL0 = 1.08\nlevel xcd.d0l = 2e-3\nother = 1\n", "level") == {"WL0": 1.08, "xcd.d0l": 2e-3}
+    with pytest.raises(bench.BenchError):
+        bench.echoed("trip 3 = nan\n", "trip")
+    with pytest.raises(bench.BenchError):
+        bench.echoed("trip 3 = 0.5V\n", "trip")
