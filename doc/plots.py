@@ -59,27 +59,35 @@ def program(raw, out):
 
 
 # READ PLOT
-# wrdata writes a time column before every vector.
-READ_VECTORS = ['bl', 'dline', 'saenb', 'dout']
+# The model bench's transistor read on the extracted column: a 0 on row 0 from edge 0 and
+# a 1 on row 1 from edge 6, both at A0=1.
+READ_VECTORS = [('v(bl)', 'BL'), ('v(xcol.dline)', 'DLINE'), ('v(saenb)', 'SAENB'), ('v(wl0)', 'WL0'),
+                ('v(wl1)', 'WL1'), ('v(dout)', 'DOUT')]
 
 
-def read_columns(path, names):
-    data = numpy.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(names):
-        raise SystemExit('plots: %s has %d columns, expected %d' % (path, data.shape[1], 2 * len(names)))
-    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+def read_columns(path):
+    with open(path) as handle:
+        names = [name.lower() for name in handle.readline().split()]
+    data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    if not names or names[0] != 'time' or data.shape[1] != len(names):
+        raise SystemExit('plots: %s has no header of time and %d vectors' % (path, data.shape[1]))
+    return data[:, 0], {name: data[:, index] for index, name in enumerate(names)}
 
 
-def read(path, out, names):
-    time, vectors = read_columns(path, names)
-    figure, axis = plt.subplots(figsize=(7, 3.2))
-    for name in READ_VECTORS:
-        axis.plot(time * 1e9, vectors[name], label=name.upper())
-    axis.set_xlabel('time (ns)')
-    axis.set_ylabel('V')
-    axis.grid(alpha=0.3)
-    axis.legend(loc='lower left', fontsize=7)
-    axis.set_title('A 0 read, then a 1 read, on the extracted column (tt)', fontsize=9)
+def read(path, out):
+    time, vectors = read_columns(path)
+    figure, axes = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
+    for name, label in READ_VECTORS:
+        if name not in vectors:
+            raise SystemExit('plots: %s holds no %s' % (path, name))
+        axis = axes[0] if label in ('BL', 'DLINE') else axes[1]
+        axis.plot(time * 1e9, vectors[name], label=label)
+    for axis in axes:
+        axis.set_ylabel('V')
+        axis.grid(alpha=0.3)
+        axis.legend(loc='lower left', fontsize=7)
+    axes[1].set_xlabel('time (ns)')
+    figure.suptitle('A 0 on row 0, then a 1 on row 1, at A0=1 on the extracted column (tt)', fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=72)
 
@@ -88,11 +96,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description='datasheet waveforms from a sign-off run')
     parser.add_argument('--program', default=PROGRAM_RUN)
     parser.add_argument('--read', default=READ_RUN)
-    parser.add_argument('--read-names', default=','.join(READ_VECTORS))
     parser.add_argument('--out', default=os.path.join(ROOT, 'doc'))
     args = parser.parse_args(argv)
     program(args.program, os.path.join(args.out, 'program.png'))
-    read(args.read, os.path.join(args.out, 'read.png'), args.read_names.split(','))
+    read(args.read, os.path.join(args.out, 'read.png'))
     return 0
 
 
