@@ -176,7 +176,7 @@ C {lab_pin.sym} 280 -230 0 1 {name=l127 sig_type=std_logic lab=VSS}
 T {passes the cell current with small junctions} 180 -168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -230 0 0 {name=MDPRE
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -186,7 +186,7 @@ C {lab_pin.sym} 640 -200 0 1 {name=l128 sig_type=std_logic lab=DLINE}
 C {lab_pin.sym} 600 -230 0 0 {name=l129 sig_type=std_logic lab=DLPREB}
 C {lab_pin.sym} 640 -260 0 1 {name=l130 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 640 -230 0 1 {name=l131 sig_type=std_logic lab=VDD}
-T {small to limit its turn-off kick} 540 -168 0 0 0.2 0.2 {}
+T {1u holds DLINE at VDD against program kicks, turn-off kick still small} 540 -168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -230 0 0 {name=MLOAD
 l=5u
 w=0.15u

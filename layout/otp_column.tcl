@@ -135,6 +135,8 @@ set y_vddb 5.25
 set y_loadb 7.25
 set y_vdda 7.35
 set y_dline 8.05
+set y_dlup 10.8
+set x_dline 6.6
 set y_dlpreb 9.3
 set y_saen 9.85
 set y_vssa 11.55
@@ -169,8 +171,8 @@ for {set row 0} {$row < 16} {incr row} {
 # PRECHARGE, ISOLATION AND LOAD
 # Precharge turned so that its width runs across the column, in a VPP well
 set mpre [device_turned sg13_hv_pmos 2.95 13.16 {w 4 l 0.5 topc 1 botc 0}]
-set miso [device sg13_hv_nmos 1.425 16.0 {w 2 l 0.45 topc 1 botc 0 viadrn 100 viasrc 100}]
-set mdpre [device sg13_lv_pmos $g2 8.7 {w 0.3 l 0.13 topc 1 botc 0}]
+set miso [device sg13_hv_nmos 1.425 16.0 {w 2 l 0.45 topc 1 botc 0 viadrn 100 viasrc 0}]
+set mdpre [device sg13_lv_pmos $g2 8.35 {w 1 l 0.13 topc 1 botc 0}]
 
 # Load and its switch share the LOADN contact
 set mload [device sg13_lv_pmos 3.775 5.85 {w 0.15 l 5 topc 1 botc 0 polycov 20}]
@@ -247,8 +249,11 @@ stub $mskn S 11.35
 stub $men S 11.35
 
 # VSS spine between the two substrate rails, with the load gate on it
+# The spine also holds a Metal3 shield between DLINE and the VPP line.
 via1 4.95 $y_vssb
 via1 4.95 $y_vssa
+via2 4.95 $y_vssa
+rect m3 0 [expr {$y_vssa - 0.15}] $width [expr {$y_vssa + 0.15}]
 wire m2 0.2 4.95 $y_vssb 4.95 $y_vssa
 wire m1 0.2 [x $mload G] [y $mload G] 4.95 [y $mload G]
 via1 4.95 [y $mload G]
@@ -275,9 +280,18 @@ rect m1 [expr {[x $miso G] - 0.2}] [expr {[y $miso G] - 0.12}] [expr {[x $miso G
 stack [x $miso G] [y $miso G] $y_iso
 
 # DLINE
-# Down from the isolation device to the switch, across to the input gates and the precharge
+# From the isolation device along the right edge, so that DLINE stays clear of BL and of the
+# precharge with its VPP and BLPREB_H lines, which kick it past VDD in program. Then across
+# the sense row, down to the switch and to the input gates and the precharge.
 set xdline [x $miso S]
-wire m2 0.2 $xdline 5.45 $xdline [y $miso S]
+wire m1 0.22 $xdline [y $miso S] 2.5 [y $miso S]
+via1 2.5 [y $miso S]
+wire m2 0.2 2.5 [y $miso S] $x_dline [y $miso S]
+wire m2 0.2 $x_dline $y_dlup $x_dline [y $miso S]
+via2 $x_dline $y_dlup
+wire m3 0.3 $xdline $y_dlup $x_dline $y_dlup
+via2 $xdline $y_dlup
+wire m2 0.2 $xdline 5.45 $xdline $y_dlup
 via1 [x $msw D] [y $msw D]
 rect m1 0.22 [expr {[y $msw D] - 0.11}] [x $msw D] [expr {[y $msw D] + 0.11}]
 wire m2 0.2 [x $msw D] 5.45 [x $msw D] [y $msw D]

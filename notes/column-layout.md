@@ -25,9 +25,9 @@ Every line that crosses the column ends at both edges, so columns abut and share
 
 ## Foot
 
-The periphery sits below cell 0. From the bottom edge up there are the output row (output inverter, latch inverter, keeper and the pass gate of the latch), a row with the DLINE load and its switch, the sense row (clocked inverter, its enable inverter and the DLINE precharge), the BL precharge turned across the column in a VPP well, and the isolation device in the column of the access devices. The two input devices of the clocked inverter share one slot, the PMOS 2 um below the NMOS across the gate channel. The load and its switch share their middle diffusion (LOADN). The area right of the isolation device is empty.
+The periphery sits below cell 0. From the bottom edge up there are the output row (output inverter, latch inverter, keeper and the pass gate of the latch), a row with the DLINE load and its switch, the sense row (clocked inverter, its enable inverter and the DLINE precharge), the BL precharge turned across the column in a VPP well, and the isolation device in the column of the access devices. The two input devices of the clocked inverter share one slot, the PMOS 2 um below the NMOS across the gate channel. The load and its switch share their middle diffusion (LOADN). DLINE leaves the isolation device in Metal1 to the right, runs down the right edge in Metal2 and crosses the sense row in Metal3, clear of BL and of the BL precharge. A Metal3 VSS strip on the VSS spine lies between that crossing and the VPP line (notes/program-lv-stress.md, attempt 4).
 
-No device size changed. The precharge device is one finger of 4 um by 0.5 um, turned so that its width runs across the column.
+The DLINE precharge device is 1 um wide, in the slot that held the 0.3 um one. The BL precharge device is one finger of 4 um by 0.5 um, turned so that its width runs across the column.
 
 ## Extracted capacitance
 
@@ -35,13 +35,13 @@ No device size changed. The precharge device is one finger of 4 um by 0.5 um, tu
 
 | Net | Wiring | Estimate removed from the schematic |
 |---|---|---|
-| BL | 14.8 fF (7.5 fF of it to VSS) | 18 fF |
-| DLINE | 3.4 fF | 4 fF |
+| BL | 14.7 fF (7.5 fF of it to VSS) | 18 fF |
+| DLINE | 4.65 fF (0.18 fF to BL, 0.21 fF to VPP) | 4 fF |
 | SLG | 10.8 fF | 18 fF |
 | SLB | 13.0 fF | 18 fF |
 | SLA | 10.8 fF | 18 fF |
 | cell node | 1.13 fF to 1.14 fF | none |
-| whole column (otp_column.wiring_fF) | 75.7 fF | |
+| whole column | 77.6 fF | |
 
 Neighbouring SLs couple by 3.95 fF, about a third of their wiring, because the three tracks run side by side over the whole array.
 

@@ -18,7 +18,10 @@ We listed the device pairs above 1.32 V from the saved program runs.
 2. We made the stacks of the row NANDs (0.3/0.45) and WLEN NANDs (0.6/0.45) thick oxide, and the PMOS stacks of the SLA and SLB pull-down NORs thick oxide (1/0.4), as the SLG one already was. The program bench, with the sequencer in Icarus, then gave 1.2166 V at tt and 1.0941 V at ss_cold, both at VPPE 3.14 V, and 1.3318 V at ff_hot at VPPE 3.46 V (signoff sim, one run each). The last CI run of 2026-12-23 met the row at tt, ss_cold, sf_cold and fs_hot at both VPPE values (1.2193 V most) and missed it at ff_hot only, with 1.3308 V and 1.3318 V. At ff_hot the pairs left are driven nodes a few millivolts past VDD for more than 1 ns. These are the SLA and SLB pull-down gates (1.3318 V, lifted through the gate-drain capacitance of the pull-down when its SL rises), the type selects of the column driver (1.3277 V, from the thick-oxide NOR that drives them) and WLEN (1.3219 V, from the input of the WL shifter).
 
 3. We took every sg13_lv device off the lines that an SL or BL can kick. The column driver now holds 55 devices, all thick oxide, and its controls are decoded once for the eight columns in otp_colctl. The WL driver takes WLEN on thick-oxide gates only, and its read bypass has an inverter of its own. The program bench at ff_hot then gave 1.3204 V at both VPPE values, on the schematic column (signoff sim, sequencer in Icarus). On the extracted column it gave 1.3211 V at VPPE 3.46 V (signoff sim, ff_hot). The pairs left are DLINE against VSS, DLPREB and the sense amplifier's foot in every column, 1.3210 V at 1.16 us. In P2 every BL rises to VI, and the isolation device's drain-source capacitance lifts DLINE about 1 mV past VDD before its 0.3 um precharge device takes it back. The other corners gave 1.0815 V (sf_cold) and 1.2165 V (tt).
+4. We moved DLINE away from the lines that kick it and widened its precharge device. A hand deck with the extracted column alone, driven by the BL, VPP, BLPREB_H, LOADB, SAENB and SL waveforms of column 7 from the program run at ff_hot, reproduced the figure (1.32114 V) and gave 1.32001 V with the wiring capacitance from DLINE to BL, VPP and BLPREB_H removed. The kick is therefore the wiring, not the isolation device, and DLINE follows each edge with an offset of the precharge resistance times the coupling times the edge rate. DLINE now leaves the isolation device in Metal1 to the right, runs down the right edge of the column and crosses the sense row in Metal3, and a Metal3 VSS shield on the VSS spine lies between that crossing and the VPP line. The DLINE precharge is 1 um wide (was 0.3 um). DLINE now couples 0.18 fF to BL (was 0.40 fF) and 0.21 fF to VPP (was 0.15 fF, because DLINE now crosses the VPP line in Metal2). In the program run at VPPE 3.46 V DLINE holds 1.32036 V at most, at 0.76 us when VPP rises. The program bench at ff_hot (signoff sim, extracted column, sequencer in Icarus) gave lv_max_v 1.3205 V at VPPE 3.46 V and 1.3206 V at VPPE 3.14 V (1.3211 V and 1.3204 V before). DLINE is no longer the worst pair. At VPPE 3.46 V it is WLEN against ALLWLB in the row decoder (1.3205 V at 0.76 us, the same value in the run before this attempt). At VPPE 3.14 V it is RDA against RDAV and RDB against RDBV in otp_colctl (1.3206 V), then WLSEL against SEL5B and WLEN against ALLWLB in the row decoder (1.3204 V), then DLINE (1.3203 V). The row cannot be met by the column alone.
+
+The read bench at tt gave 0 bit errors and 22.572 ns access time, and the margin bench gave 480.8 mV at sf_cold across 40 seeds and 629.9 mV at ff_hot without mismatch (signoff sim, extracted column).
 
 ## Status
 
-Three attempts are recorded. The row misses by about 1 mV at ff_hot and stays open in signoff/pending with its best figure, 1.3204 V on the schematic and 1.3211 V on the extracted column. A wider DLINE precharge device, which changes the drawn column, is the next step. The sequencer's kit cells are not in this figure, because the program run with them does not end in a time that CI allows (notes/program-cells-run-time.md).
+Four attempts are recorded. The row misses by about 0.6 mV at ff_hot and stays open in signoff/pending. The best extracted figures are 1.3205 V at VPPE 3.46 V and 1.3206 V at VPPE 3.14 V, from the column of attempt 4. The nodes left are driven nodes outside the column (row decoder and column controls) that edges lift about 0.5 mV past the rails for more than 1 ns. DLINE itself still holds 1.3204 V, from the crossing of the VPP and BLPREB_H lines. The sequencer's kit cells are not in this figure, because the program run with them does not end in a time that CI allows (notes/program-cells-run-time.md).
