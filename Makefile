@@ -12,7 +12,7 @@ CELLS := otp_cell otp_column otp_coldrv otp_colctl otp_wldrv otp_rowdec otp_vpps
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists seq flow venv layout png test signoff read iread-full model-sweep clean
+.PHONY: all netlists seq flow venv layout png test signoff read iread-full model-sweep plots clean
 
 all: netlists seq venv layout
 
@@ -101,6 +101,11 @@ iread-full: all
 MODEL_RUNS ?= build/signoff/hulotp/spec/model/{corner}
 model-sweep: venv
 	$(PYTHON) -m model.sweep --runs '$(MODEL_RUNS)' --table build/model/sweep.txt --plot doc/model_margin.png
+
+# The datasheet's read and program waveforms, from the model and program runs of a signoff
+# run (build/signoff/hulotp/spec).
+plots: venv
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

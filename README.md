@@ -41,6 +41,23 @@ The picture is drawn by layout/png.py from the GDS that `make layout` writes (`m
 
 Every whole-macro bench simulates the extracted column. The benches that need a fuse pattern build the array from the netlist that signoff hands them, one copy of the column for each column, and put a resistor in place of each blown fuse, found by its nets (tools/pattern.py). The column drivers, column controls, WL drivers, row decoder, VPP switch and inhibit are simulated from their schematics.
 
+## Sequencer
+
+The sequencer (rtl/otp_seq.sv) is 18 flip-flops of the kit's standard cells with a gated clock. Its output decode is written as kit cells, so that each control changes from at most one state bit per edge and cannot glitch. The kit's stock OpenROAD flow places and routes it (flow/, `make flow`, about a minute on 2 cores) at the kit's slow and fast libraries with a 5 % on-chip variation derate. The whole-macro benches take what it routed: the kit-cell benches simulate its netlist from write_cdl with the kit's cell SPICE (tools/seqnet.py), and the others run its final gate netlist in Icarus through ngspice's d_cosim.
+
+The logic bench (benches/otp_seq_tb.sv) is a self-checking testbench around a behavioural model of the array, its drivers and the VPP switch (benches/otp_array_model.sv). It reads all 32 words and programs two rows, checks every read edge and every program step with its cycle count, takes a reset in every step, and asserts the bias rules of the lines on every clock and VPP edge (a sink only with its BL pass off and its SL at VPPE or VSS, an SL that moves under an active WL only against a floating BL, VI only with the inhibit on, VPPE only with VPP_HI). VPP_LO and VPP_HI follow PGMEN with delays drawn from a fixed seed, at random phase to the clock. The reset test (benches/otp_seq_reset_tb.sv) fails on any unknown or floating output after reset. Both run on the RTL and on the routed gate netlist (tools/logicrun.py).
+
+## Error model
+
+The error model (model/) integrates the two nodes of a read, BL and DLINE, joined by the isolation device, from their precharge levels to the SAENB edge:
+
+    C_BL dV_BL/dt = -I_cell(V_BL, R) - I_leak(V_BL) + I_iso(V_DL, V_BL)
+    C_DL dV_DL/dt =  I_load(V_DL)   - I_iso(V_DL, V_BL)
+
+I_cell is solved from the access device, the fuse resistance R and the SL pull-down in series, so the model takes any R. Every table comes from block simulations of the extracted column and the schematic drivers that the model bench makes at the corner of its run. The trip-point and DLINE-level spreads come from 32 copies of the sense amplifier, the cell path and the load in one deck with the kit's mismatch sections (seed 11), and the noise of the decision is an estimate from .noise at the trip point. The bench also reads a 0 and a 1 on the extracted column and compares the two margins (notes/model.md).
+
+MODELRESULTS
+
 ## Results
 
 Each figure below comes from the CI run of 2026-12-23 at commit fc9b5c2 (`.ci/run` on a clean clone with an empty HOME, 8 cores), on the extracted column with the rest of the macro from its schematics. The CI run at 7a7c388 before it, with the same circuits and benches, gave the same figures. The read, wr, program, program_full and reset benches run the sequencer's gate netlist in Icarus through ngspice's d_cosim. The iread, standby, power-up and program_cells benches simulate the sequencer as kit cells at transistor level.
