@@ -125,6 +125,46 @@ def test_failed_run_fails(monkeypatch, tmp_path, capsys, log, code, message):
     assert out == ""
 
 
+def sequence_of_logs(monkeypatch, *logs):
+    decks, answers = [], list(logs)
+
+    def fake(workdir, name, deck):
+        decks.append(deck)
+        return 0, answers.pop(0)
+    monkeypatch.setattr(wr, "ngspice", fake)
+    return decks
+
+
+STOP = "doAnalyses: TRAN:  Timestep too small; time = 1.147e-05\n"
+
+
+def test_stopped_run_runs_again_at_the_retry_tolerance(monkeypatch, tmp_path, capsys):
+    settings(monkeypatch, tmp_path)
+    decks = sequence_of_logs(monkeypatch, STOP, LOG)
+    code, out, err = run(capsys, bench(tmp_path), "--retry-reltol", "3e-4")
+    assert code == 0, err
+    assert len(decks) == 2
+    assert ".option reltol=3e-4" not in decks[0] and ".option reltol=3e-4" in decks[1]
+    assert out.splitlines() == ["avg_ua = 8.35", "idle_ua = 2.26"]
+
+
+def test_stop_without_retry_or_on_the_retry_fails(monkeypatch, tmp_path, capsys):
+    settings(monkeypatch, tmp_path)
+    decks = sequence_of_logs(monkeypatch, STOP)
+    code, _, err = run(capsys, bench(tmp_path))
+    assert code == 1 and len(decks) == 1 and "timestep too small" in err
+    decks = sequence_of_logs(monkeypatch, STOP, STOP)
+    code, _, err = run(capsys, bench(tmp_path), "--retry-reltol", "3e-4")
+    assert code == 1 and len(decks) == 2 and "timestep too small" in err
+
+
+def test_finished_run_is_not_run_again(monkeypatch, tmp_path, capsys):
+    settings(monkeypatch, tmp_path)
+    decks = sequence_of_logs(monkeypatch, LOG)
+    code, _, err = run(capsys, bench(tmp_path), "--retry-reltol", "3e-4")
+    assert code == 0 and len(decks) == 1, err
+
+
 def test_garbled_column_fails_before_any_run(monkeypatch, tmp_path, capsys):
     settings(monkeypatch, tmp_path, netlist=CASES / "extracted_column_garbled.spice")
     decks = fake_ngspice(monkeypatch, LOG)

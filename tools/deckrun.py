@@ -99,6 +99,8 @@ def main(argv=None):
     parser.add_argument('--sequence', required=True)
     parser.add_argument('--sequencer', choices=sorted(wr.SEQUENCER), default='cosim')
     parser.add_argument('--reltol', help='reltol of the analysis, in place of the harness value')
+    parser.add_argument('--retry-reltol', help='reltol of a second run in a fresh ngspice when the first '
+                        'stops with a timestep too small')
     parser.add_argument('--program-check', action='store_true',
                         help='save every net of the stress checks and run them on program.raw')
     args = parser.parse_args(argv)
@@ -130,6 +132,15 @@ def main(argv=None):
 
         deck = compose(lines[0], lines[1:], header, netlist, args.sequencer, array, stimulus, saves, args.reltol)
         code, log = wr.ngspice(workdir, name, deck)
+
+        # A stop at a timestep too small follows the netlist and the tolerance, not the circuit's
+        # behaviour, so the same deck runs once more at the tighter tolerance, as wr does.
+        if args.retry_reltol and wr.stopped(log):
+            print('deckrun: %s stopped with a timestep too small, run again at reltol %s'
+                  % (name, args.retry_reltol), file=sys.stderr)
+            deck = compose(lines[0], lines[1:], header, netlist, args.sequencer, array, stimulus, saves,
+                           args.retry_reltol)
+            code, log = wr.ngspice(workdir, name, deck)
         bad = failures(code, log)
         if bad:
             raise DeckError('ngspice failed in %s: %s' % (name, bad[0]))
