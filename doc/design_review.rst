@@ -7,14 +7,16 @@ kit's figures and ran no simulation. The plan was fixed after the review and no
 requirement was eased. The table keeps each finding by its number, with the
 bench or run that covers it and where it stands now. A second reading of the
 plan found one more case, listed as S1. The architecture changes for the drawn
-column were reviewed in the same way, and R15 to R24 keep that result.
+column were reviewed in the same way, and R15 to R24 keep that result. The
+change of the reset in the column controls (notes/reset-in-s4.md) was
+reviewed once more by reading alone, and R25 to R27 keep that result.
 
 Status says what a run of this design has shown so far. Unless a row names
-another run, it is the CI run of 2026-12-23 at commit fc9b5c2, which ran every
+another run, it is the CI run of 2026-12-24 at commit 18741a1, which ran every
 bench at every corner of its rows on the extracted column, with the rest of the
 macro from its schematics (README, Results). The read, wr, program,
-program_full and reset benches ran the sequencer's gate netlist in Icarus, and
-iread, standby, power-up and program_cells its kit cells. "Open" means the case
+program_full and reset benches ran the routed sequencer's gate netlist in
+Icarus, and iread, standby, power-up and program_cells its kit cells. "Open" means the case
 has not been shown to hold, and "not built" means the bench comes with later
 work.
 
@@ -44,7 +46,7 @@ work.
        nodes of unselected rows are restored to VI before each sub-pulse.
      - read bench (word of eight zeros), margin bench
      - holds, 0 bit errors at all five corners on the whole macro, and
-       481.1 mV least at sf_cold in the margin bench
+       478.7 mV least at fs_hot in the margin bench
    * - R3
      - The VPP switch PMOS has twice its resistance at 125 C, and seven
        sinking columns leave the last intact fuse under 3.0 V.
@@ -78,10 +80,9 @@ work.
        and a READ is accepted only with VPP_LO.
      - reset bench (reset in S4, then a READ as soon as BUSY falls),
        reset_fuse and reset_read at ss_cold and ff_hot
-     - the READ after the reset is correct (reset_read met). Open:
-       intact fuses see 2.07 V (ss_cold) and 2.19 V (ff_hot) against 1.8 V,
-       because the SLs at VI reach VSS before the SL at VPPE with its blown
-       nodes (notes/reset-in-s4.md)
+     - holds, intact fuses at 1.744 V (ss_cold) and 1.733 V (ff_hot) and
+       the READ after the reset correct. The column controls now discharge
+       the lines on reset as S5 does (notes/reset-in-s4.md, three attempts).
    * - R7
      - At power-up with VPPE present a level shifter can put VPPE on the lines.
      - serious
@@ -89,22 +90,22 @@ work.
        is up and RSTB is released.
      - power-up bench, powerup_fuse and powerup_hv_gate at ss_cold and
        ff_hot
-     - holds, no fuse above 0.14 V and sg13_hv stress under 3.56 V
+     - holds, no fuse above 0.18 V and sg13_hv stress under 3.56 V
    * - R8
      - A sequencer with registered A and DIN leaks about 3 uA at ff_hot.
      - serious
      - A and DIN are not registered. The sequencer has 18 flip-flops, and the
        standby bench prints the split of the idle current.
      - standby bench (standby_current)
-     - holds at ff_hot, 3.91 uA of which the logic takes 3.02 uA against
-       the plan's 1 uA (signoff/pending)
+     - holds at ff_hot, 4.64 uA of which the routed logic takes 3.77 uA
+       against the plan's 1 uA (signoff/pending)
    * - R9
      - The CI run needs more than 30 minutes on 8 cores.
      - serious
      - One column in the margin bench, one operation in the program bench, two
        rows in the write-and-read bench, faults aimed at short benches.
      - CI run time in the README
-     - open: the CI run took 40 min 29 s and 237 CPU minutes on
+     - open: the CI run took 40 min 56 s and 221 CPU minutes on
        8 cores, against 30 minutes and 200 CPU minutes
    * - R10
      - sg13_hv devices see up to 3.46 V gate-source in program, above the
@@ -117,7 +118,7 @@ work.
        for 1 ns, at most 3.56 V)
      - open: the VPP switch, inhibit, WL drivers and column controls now
        stay under 3.56 V (4.41 V before). The column drivers' data nodes
-       and the shared LVI_H line still reach 3.584 V at ff_hot and
+       and the shared LVI_H line still reach 3.5843 V at ff_hot and
        VPPE 3.46 V (notes/vppsw-hv-gate-stress.md)
    * - R11
      - The falling WL in S1 kicks each isolated node about 0.45 V below VI, and
@@ -125,7 +126,7 @@ work.
      - serious
      - The fuse gate is sized so that Cg(VPPE - VI) exceeds Cov(VI + Vth).
      - program bench (unselected_max_v, node_s4 printed)
-     - holds, every floating node 21.9 mV or more above VI at S4 on the
+     - holds, every floating node 21.8 mV or more above VI at S4 on the
        extracted column with its well junction (fs_hot, VPPE 3.14 V)
    * - R12
      - The SL returning from VPPE straight to VI dumps about 1 pC into VI.
@@ -135,7 +136,7 @@ work.
      - holds, VI at the S1 edge is printed by both program benches, and the
        divider's 40 mismatch seeds stay within -4.8 mV and +3.3 mV of VPPE/2 at
        ss_cold and ff_hot (vi_divider). The unselected fuses stay under
-       1.8 V with that spread added (1.7469 V and 1.7399 V most)
+       1.8 V with that spread added (1.7465 V and 1.7398 V most)
    * - R13
      - The per-run CPU caps add up to more than the CI budget.
      - minor
@@ -143,7 +144,7 @@ work.
        35 CPU hours, so the program, read and wr benches now run the
        sequencer's gate netlist in Icarus (notes/ci-run-time.md).
      - CI run time in the README
-     - open: the CI run took 40 min 29 s and 237 CPU minutes on
+     - open: the CI run took 40 min 56 s and 221 CPU minutes on
        8 cores, against 30 minutes and 200 CPU minutes
    * - R14
      - The exit step took every BL to VSS with all WLs on and the SLs at VI.
@@ -160,7 +161,7 @@ work.
        1.8 V limit.
      - program_full bench (program_full_unselected, ss_cold and ff_hot at
        VPPE 3.46 V)
-     - holds, 1.7399 V at ff_hot and 1.7328 V at ss_cold on the extracted
+     - holds, 1.7398 V at ff_hot and 1.7328 V V at ss_cold on the extracted
        column
    * - R15
      - signoff hands a deck the listed column, while the array netlists
@@ -181,7 +182,9 @@ work.
      - Sigma from mismatch draws with a fixed seed, trip and DLINE-level
        spread, intact-fuse leakage.
      - model bench
-     - not built, comes with the model
+     - holds, trip sigma 6.6 mV to 7.1 mV from 32 draws with seed 11, the
+       largest fuse read at 1e-9 is 70.7 kOhm (ss_cold) to 191 kOhm
+       (ff_hot), log10 of the error at 30 kOhm -899 or lower
    * - R17
      - A model with one 80 fF node lets DLINE fall too early at the cold
        corners.
@@ -189,7 +192,8 @@ work.
      - Two nodes, BL and DLINE, joined by a table of the isolation
        device's current.
      - model bench (model_agreement)
-     - not built, comes with the model
+     - holds, the model's margin within 3.67 % of the transistors' at every
+       corner (sf_cold largest)
    * - R18
      - VI at the S1 edge was budgeted only above VPPE/2, while the S5
        return of eight columns dips it.
@@ -222,7 +226,8 @@ work.
      - The array model asserts the bias rules on every cycle, and the
        planted logic fault is such a slip.
      - logic bench, logic fault
-     - not built, comes with the logic bench
+     - holds, 0 failures on the RTL and the routed gate netlist, and the
+       planted slip of the sinks in S5 caught by logic_bench
    * - R22
      - The clocked inverter has no input pair, so its trip point moves with
        the skewed corners and VDD.
@@ -237,7 +242,8 @@ work.
      - The sinks are on only with the SL at VPPE or falling to VSS, never at
        VI and never with the pass on.
      - logic bench assertions
-     - not built, comes with the logic bench
+     - holds, the sink rule is asserted on every clock and VPP edge with
+       0 failures
    * - R24
      - The CPU budget of 200 minutes gave no cuts against the 442 minutes
        measured.
@@ -247,5 +253,44 @@ work.
        55 devices, the wr bench programs one row, the margin bench trips
        coarse then fine, and the kit-cell benches run without KLU.
      - CI run time in the README
-     - open against the aim, 40 min 29 s and 237 CPU minutes, under the
+     - open against the aim, 40 min 56 s and 221 CPU minutes with the
+       model, logic and flow benches and four planted faults, under the
        60-minute ceiling
+   * - R25
+     - At a reset in S4 the sinks turn off at once, and in a column whose
+       SLs are light the SL at VPPE falls before the other two leave VI.
+       The floating selected node is kicked below VSS, and the two intact
+       fuses of the selected cell would see 2.1 V to 2.4 V.
+     - serious as written
+     - None needed so far: the reset bench on a blank array, where every SL
+       is light and every selected fuse intact, kept every intact fuse at
+       1.76 V (ss_cold) and 1.772 V (ff_hot) at VPPE 3.46 V. What holds the
+       node there was not looked into.
+     - reset_blank bench (signoff sim by hand, no row)
+     - holds in the runs made, 28 mV left at ff_hot. Not run at VPPE
+       3.14 V or the other corners, and not in CI
+   * - R26
+     - The reset opens the pull-down stack chosen by DIN. A host whose DIN
+       changes at the reset (a system reset that clears its register)
+       opens the wrong stack, and the SL at VPPE with its blown nodes is
+       left floating or falls last, up to VPPE across intact fuses.
+     - serious
+     - Not fixed. The datasheet requires DIN held through a reset. The fix
+       proposed is to latch each column's type when PGM is sampled and
+       release it at VPP_LO, 16 latches against the standby budget of the
+       logic.
+     - none yet
+     - open (signoff/pending)
+   * - R27
+     - VDD collapsing during a program operation with VPPE present leaves
+       nothing at VDD to drive the reset sequence. The sinks release, VPP
+       is discharged, and two SLs float near VI against a selected node
+       kicked below VSS, about 2.2 V for microseconds or longer.
+     - serious, already in the plan
+     - Not fixed. The VPP switch discharges VPP after a VDD collapse
+       (notes/power-hold-detector.md), but the fuse stress in that case
+       was never simulated. The fix proposed is a VPPE-domain detector that
+       asserts the reset while VDD is still above 1.08 V, with a minimum
+       fall time of VDD stated in the datasheet.
+     - none yet
+     - open (signoff/pending)

@@ -92,3 +92,7 @@ The run times add up to 346 minutes, against 255 CPU minutes, because the runs o
 - The read bench simulates 32 reads at 200 MHz for each corner. A read of each state in each column would take fewer.
 - The program bench runs both VPPE values at every corner, ten runs, as its rows ask.
 - The kit-cell program run could start first, if the project's rows were ordered so, which would end the run about 5 minutes sooner on 8 cores but cut no CPU time.
+
+## With the model, logic and flow
+
+The CI run of 2026-12-24 at 18741a1 added the model bench at five corners (1.0 to 1.3 min a run), the logic and flow benches (seconds), the OpenROAD flow of the sequencer in `make` (about 45 s on 2 cores) and two more planted faults, each rerunning its row at every corner of the row (the faults took 143 s in all). The run took 40 min 56 s on 8 cores and 221 CPU minutes, against 41 min 13 s and 222 CPU minutes for the run before it at 0bdfc6b, and 40 min 29 s and 237 CPU minutes on 2026-12-23. The kit-cell program run still starts about 22 minutes in and sets the end. No bench was cut, and we did not look into why the CPU time fell.

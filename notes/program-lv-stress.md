@@ -24,4 +24,4 @@ The read bench at tt gave 0 bit errors and 22.572 ns access time, and the margin
 
 ## Status
 
-Four attempts are recorded. The row misses by about 0.6 mV at ff_hot and stays open in signoff/pending. The best extracted figures are 1.3205 V at VPPE 3.46 V and 1.3206 V at VPPE 3.14 V, from the column of attempt 4. The nodes left are driven nodes outside the column (row decoder and column controls) that edges lift about 0.5 mV past the rails for more than 1 ns. DLINE itself still holds 1.3204 V, from the crossing of the VPP and BLPREB_H lines. The sequencer's kit cells are not in this figure, because the program run with them does not end in a time that CI allows (notes/program-cells-run-time.md).
+Four attempts are recorded. The row misses by about 0.7 mV at ff_hot and stays open in signoff/pending. The CI run of 2026-12-24 at 18741a1, with the column of attempt 4 and the reset change in otp_colctl, gave 1.3206 V at VPPE 3.46 V and 1.3207 V at VPPE 3.14 V at ff_hot, and 1.2009 V at most at the other corners. The nodes left are driven nodes outside the column (row decoder and column controls) that the VPP and BL edges of program lift a fraction of a millivolt past the rails for more than 1 ns. DLINE itself still holds 1.3204 V, from the crossing of the VPP and BLPREB_H lines. At ff_hot VDD equals the limit, so any such lift counts however small it is. The sequencer's kit cells are counted in the program_cells row instead (notes/program-cells-stress.md).

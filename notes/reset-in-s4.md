@@ -27,3 +27,5 @@ The saved node voltages of the reset run at ff_hot and VPPE 3.46 V (signoff sim,
 Fixed by attempt 3. On the kept circuit the reset bench gave 1.7437 V at ss_cold and 1.7333 V at ff_hot, both at VPPE 3.46 V, with no bit errors (signoff sim, schematic drivers, extracted column, sequencer in Icarus, one run each), so the reset_fuse row is met with 56 mV left. The program bench at VPPE 3.46 V gave 3.4364 V and 3.4414 V for program_selected, 1.7465 V and 1.7363 V for program_unselected, 1.3210 V and 1.2012 V for program_lv_stress, and 3.5842 V and 3.5624 V for program_hv_gate at ff_hot and tt. The same bench on the circuit before this change gave 3.5840 V and 3.5624 V, so the pair at ff_hot (lvb against LVI_H in the column controls) is 0.2 mV higher. The read at tt (bit_errors 0, access_ns 22.573) ran with MNPDSH at 8 um, and the standby current at ff_hot is 3.888 uA.
 
 The fix relies on D0 and D1 being held through the reset, as the host must hold DIN until BUSY falls, because the data selects the stack that PDSEL opens.
+
+The CI run of 2026-12-24 at 18741a1 gave 1.7438 V at ss_cold and 1.7333 V at ff_hot, with the read after the reset correct at both. After this change the program_full run at ss_cold stopped early with a timestep too small, which notes/program-full-timestep-after-reset.md describes.

@@ -47,14 +47,14 @@ Each remaining pair is a node driven at VPP that a pass or pull-down gate kicks 
 
 ## Status
 
-In the CI run of 2026-12-23 at commit 7a7c388 the row was met at every corner at VPPE 3.14 V (3.3048 V most, fs_hot) and missed at every corner at VPPE 3.46 V, by 2 mV to 24 mV.
+In the CI run of 2026-12-24 at commit 18741a1, after the reset change in otp_colctl and the new DLINE route of the column, the row was met at every corner at VPPE 3.14 V (3.3051 V most, fs_hot) and missed at every corner at VPPE 3.46 V, by 2.5 mV to 24.3 mV. The CI run of 2026-12-23 at 7a7c388 gave the same figures within 1.5 mV.
 
 | Corner | VPPE 3.14 V | VPPE 3.46 V |
 |---|---|---|
-| tt | 3.2357 V | 3.5624 V |
-| ss_cold | 3.2502 V | 3.5795 V |
-| ff_hot | 3.2567 V | 3.5840 V |
-| sf_cold | 3.2405 V | 3.5636 V |
-| fs_hot | 3.3048 V | 3.5775 V |
+| tt | 3.2357 V | 3.5625 V |
+| ss_cold | 3.2500 V | 3.5794 V |
+| ff_hot | 3.2570 V | 3.5843 V |
+| sf_cold | 3.2390 V | 3.5649 V |
+| fs_hot | 3.3051 V | 3.5772 V |
 
-The four crossings of notes/crossings.md gave 3.5735 V to 3.5876 V. The row stays open with these figures in signoff/pending.
+The four crossings of notes/crossings.md gave 3.5735 V to 3.5876 V on the netlist of 2026-12-23. Three attempts are recorded above, and the row stays open with these figures in signoff/pending.
