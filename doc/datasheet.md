@@ -208,7 +208,7 @@ Three rows are missed, and they stand in the open list of the project with their
 
 - The sg13_lv stress in program misses at ff_hot by 0.7 mV. At ff_hot VDD is 1.32 V, the limit itself, so a node driven at VDD that a VPP or BL edge lifts a fraction of a millivolt for more than 1 ns counts. The pairs left are in the row decoder and the column controls.
 - The sg13_hv gate stress misses at VPPE 3.46 V by 2.5 mV to 24 mV. The data nodes of the column drivers and the shared LVI_H line are kicked above VPP when the lines under their passes move.
-- With the sequencer as kit cells, the middle node of a series stack in a kit cell is coupled past a rail by an input edge and returns over several nanoseconds. The flip-flops and the clock gate alone reach 1.405 V, so the kit's own cells cannot meet this row.
+- With the sequencer as kit cells, the middle node of a series stack in a kit cell is coupled past a rail by an input edge and returns over several nanoseconds. The flip-flops and the clock gate alone reach 1.405 V (notes/program-cells-stress.md, from a hand run on the same netlist), so the kit's own cells cannot meet this row.
 
 Other figures of the same run: the read current was 2.06 uA between reads, the sequencer took 3.77 uA of the standby current, VI stayed within -3.42 mV and +1.83 mV of VPPE/2 at the S1 edges, and the column's trip-point sigma from mismatch was 6.6 mV to 7.1 mV (model bench).
 
