@@ -54,15 +54,23 @@ def pair_max(vectors, time, a, b, start, stop):
     return waves.persistent_max(cut[0], difference, HOLD), float(numpy.max(difference))
 
 
+def terminal_pairs(nets):
+    """Distinct pairs of a device's four terminal nets, each sorted, in terminal order."""
+    pairs = []
+    for i in range(4):
+        for j in range(i + 1, 4):
+            pair = tuple(sorted((nets[i], nets[j])))
+            if nets[i] != nets[j] and pair not in pairs:
+                pairs.append(pair)
+    return pairs
+
+
 def device_stress(vectors, mapping, start, stop):
     """Held and peak sg13_lv voltage between any two terminals, and held sg13_hv gate voltage."""
     time = vectors['time']
     pairs = set()
     for nets in mapping['lv']:
-        for i in range(4):
-            for j in range(i + 1, 4):
-                if nets[i] != nets[j]:
-                    pairs.add(tuple(sorted((nets[i], nets[j]))))
+        pairs.update(terminal_pairs(nets))
     held, peak = [], []
     for a, b in sorted(pairs):
         h, p = pair_max(vectors, time, a, b, start, stop)

@@ -19,27 +19,21 @@ class PairError(Exception):
     pass
 
 
-def lv_devices(subckts, top, instance, nets, cell='-'):
+def kit_cell(subckts, top, path):
+    """The kit cell that holds the device at path, or '-' for one of our own cells."""
+    cell, model = '-', top
+    for name in path.split('.')[1:-1]:
+        model = next(child for element, _, child in subckts[model][1] if element == name)
+        if model.startswith(KIT):
+            cell = model
+    return cell
+
+
+def lv_devices(subckts, top, instance, nets):
     """sg13_lv devices under an instance as (path, kit cell or '-', terminal nets), antifuses left out."""
-    if top not in subckts:
-        raise PairError('no subcircuit %s' % top)
-    ports, elements = subckts[top]
-    if len(ports) != len(nets):
-        raise PairError('%s has %d ports, given %d nets' % (top, len(ports), len(nets)))
-    mapping = dict(zip(ports, nets))
-
-    def net(name):
-        return '0' if name in flatten.GROUND else mapping.get(name, '%s.%s' % (instance, name))
-
-    found = []
-    for name, nodes, model in elements:
-        path = '%s.%s' % (instance, name)
-        local = [net(n) for n in nodes]
-        if name[0] == 'x' and model not in flatten.DEVICES:
-            found += lv_devices(subckts, model, path, local, model if model.startswith(KIT) else cell)
-        elif model.startswith('sg13_lv_') and not savelist.FUSE.match(path):
-            found.append((path, cell, local))
-    return found
+    return [(path, kit_cell(subckts, top, path), local)
+            for path, model, local in flatten.flatten(subckts, top, instance, nets)
+            if model.startswith('sg13_lv_') and not savelist.FUSE.match(path)]
 
 
 def deck_texts(deck_path):
@@ -62,15 +56,11 @@ def listing(vectors, devices, start, stop, level):
     rows = []
     for path, cell, nets in devices:
         worst = None
-        for i in range(4):
-            for j in range(i + 1, 4):
-                pair = tuple(sorted((nets[i], nets[j])))
-                if pair[0] == pair[1]:
-                    continue
-                if pair not in held:
-                    held[pair] = progcheck.pair_max(vectors, time, pair[0], pair[1], start, stop)[0]
-                if worst is None or held[pair] > held[worst]:
-                    worst = pair
+        for pair in progcheck.terminal_pairs(nets):
+            if pair not in held:
+                held[pair] = progcheck.pair_max(vectors, time, pair[0], pair[1], start, stop)[0]
+            if worst is None or held[pair] > held[worst]:
+                worst = pair
         if worst is not None and held[worst] > level:
             rows.append((held[worst], cell, path, worst))
     rows.sort(key=lambda row: (-row[0], row[2]))
