@@ -294,3 +294,10 @@ work.
        fall time of VDD stated in the datasheet.
      - none yet
      - open (signoff/pending)
+   * - R28
+     - With CLK running while idle, standby at ff_hot exceeds 5 uA. At
+       110 MHz, a READ launched one edge early takes over 40 ns.
+     - minor
+     - Both conditions stated in the datasheet.
+     - limits of use
+     - stated, no bench

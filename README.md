@@ -82,7 +82,7 @@ Each figure below comes from the CI run of 2026-12-24 at commit 18741a1 (`.ci/ru
 | access_time | read.access_ns | at most 40 ns | all five | met, 22.695 ns most (ss_cold), 22.508 ns least (ff_hot) |
 | dline_margin | margin.dline_margin_mv | at least 200 mV, 40 seeds | all five | met, 478.7 mV least (fs_hot), 560.5 mV least at tt |
 | read_current | iread.avg_ua | at most 20 uA | tt | met, 9.33 uA (idle with the clock running 2.06 uA) |
-| standby_current | standby.idd_ua | at most 5 uA | ff_hot | met, 4.64 uA (logic 3.77 uA) |
+| standby_current | standby.idd_ua | at most 5 uA | ff_hot | met, 4.64 uA (CLK stopped), 3.77 uA of it in the logic |
 | program_selected | program.selected_min_v | at least 3.0 V | all five, VPPE 3.14 V and 3.46 V | met, 3.1149 V least (ff_hot, 3.14 V) |
 | program_unselected | program.unselected_max_v | at most 1.8 V | all five, both VPPE | met, 1.7465 V most (ff_hot, 3.46 V) |
 | program_lv_stress | program.lv_max_v | at most 1.32 V | all five, both VPPE | missed at ff_hot, 1.3206 V (VPPE 3.46 V) and 1.3207 V (3.14 V), met at the other four (1.2009 V most, tt) |

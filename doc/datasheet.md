@@ -1,6 +1,6 @@
 # hulotp datasheet
 
-hulotp is a 256-bit antifuse one-time programmable memory for IHP SG13G2. It holds trim and configuration words in sensor chips. It reads an 8-bit word in 23 ns from a 1.08 V to 1.32 V supply at a 200 MHz clock, from -40 C to 125 C, and is programmed from a second supply, VPPE, of 3.14 V to 3.46 V. No charge pump, trim or redundancy is inside the macro.
+hulotp is a 256-bit antifuse one-time programmable memory for IHP SG13G2. It holds trim and configuration words in sensor chips. It reads an 8-bit word within 40 ns from a 1.08 V to 1.32 V supply at a 200 MHz clock, from -40 C to 125 C, and is programmed from a second supply, VPPE, of 3.14 V to 3.46 V. No charge pump, trim or redundancy is inside the macro.
 
 Each cell stores two bits with the multi-bit compressed cell of "Design of small-area multi-bit antifuse-type 1 kbit OTP memory" (section 2). A cell is one sg13_hv NMOS access device and three sg13_lv PMOS antifuses, whose gates sit on the source lines SLG, SLB and SLA. Programming breaks the gate oxide of at most one of the three, so a cell has four states. The array has 16 rows by 8 columns of cells. A read returns one bit of each column, and A0 selects which of the two bits of a cell is read, so 32 addresses cover the 256 bits.
 
@@ -46,7 +46,7 @@ PGM --->|            |     +------+------+------+-- ... --+------+
 | otp_rowdec, otp_wldrv | 4-to-16 decoder and sixteen VDD-to-VPP word-line drivers |
 | otp_vppsw | VPP switch (VDD leg through an sg13_hv NMOS, VPPE leg through an sg13_hv PMOS), status outputs VPP_LO and VPP_HI, power-up hold |
 | otp_inhibit | VI = VPPE/2 from a matched rppd divider, on in program only |
-| otp_seq | read and program sequencer, 18 flip-flops of the kit's standard cells, clock gated in standby |
+| otp_seq | read and program sequencer, 18 flip-flops of the kit's standard cells, clock gated while idle |
 
 ## Ports
 
@@ -88,7 +88,7 @@ SAENB     ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____/~~~~~~~
 DOUT      ==============================X=============
 ```
 
-A blown fuse to a low SL discharges the bitline through the access device. The isolation device passes the fall to DLINE only once BL is about a threshold below its gate, so DLINE falls late and the load holds a 1 near VDD against the leakage of the other fifteen cells. The access time is the READ setup, four cycles and the delay of the sense amplifier. At 200 MHz it is about 23 ns, and the 40 ns of the specification needs a clock of about 110 MHz or more.
+A blown fuse to a low SL discharges the bitline through the access device. The isolation device passes the fall to DLINE only once BL is about a threshold below its gate, so DLINE falls late and the load holds a 1 near VDD against the leakage of the other fifteen cells. The access time is the READ setup, four cycles and the delay of the sense amplifier. At 200 MHz it is about 23 ns from a READ that arrives a quarter cycle before the sampling edge, and up to one cycle longer from a READ launched on the edge before.
 
 ## Program
 
@@ -179,7 +179,7 @@ Specification rows, at every corner of the specification (two values are VPPE 3.
 | Access time | at most 40 ns | 22.572 | 22.695 | 22.508 | 22.614 | 22.626 |
 | DLINE margin, 40 mismatch seeds, least (extracted column) | at least 200 mV | 560.5 | 500.9 | 612.7 | 479.3 | 478.7 |
 | Read current, one read per us | at most 20 uA | 9.33 | | | | |
-| Standby current | at most 5 uA | | | 4.64 | | |
+| Standby current, CLK stopped | at most 5 uA | | | 4.64 | | |
 | Selected fuse, least (V) | at least 3.0 V | 3.1204 / 3.4414 | 3.1259 / 3.4461 | 3.1149 / 3.4364 | 3.1285 / 3.4490 | 3.1243 / 3.4450 |
 | Unselected fuse, most (V) | at most 1.8 V | 1.5774 / 1.7363 | 1.5681 / 1.7278 | 1.5873 / 1.7465 | 1.5733 / 1.7321 | 1.5743 / 1.7328 |
 | sg13_lv stress in program (V) | at most 1.32 V | 1.2008 / 1.2009 | 1.0870 / 1.0837 | **1.3207 / 1.3206** | 1.0809 / 1.0821 | 1.0825 / 1.0830 |
@@ -249,7 +249,8 @@ The reference cell was published for a 0.18 um process with a 1.8 V logic supply
 
 ## Limits of use
 
-- The 40 ns access time needs a clock of about 110 MHz or more. At 200 MHz a read takes about 23 ns.
+- The 40 ns access time holds at the 200 MHz read clock. At 110 MHz, a read whose READ is launched on the CLK edge before the sampling edge takes more than 40 ns.
+- The standby current holds with CLK stopped. With the read clock running while the macro is idle, the standby current at ff_hot is above the 5 uA limit.
 - Writing different data into a programmed row is not allowed. It would leave two blown fuses in a cell, which then reads as neither value. Repeating an operation with the same data is safe.
 - The sg13_hv devices see up to 3.46 V at the top of the VPPE range, against the kit's 3.3 V rating. The access device sees it gate to source only with its drain and source near VSS.
 - Program verification and redundancy are not part of this macro. A bit that did not blow reads as 1 and must be found by a read after programming.
