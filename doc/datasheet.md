@@ -266,4 +266,5 @@ The reference cell was published for a 0.18 um process with a 1.8 V logic supply
 - The noise of the sense decision is an estimate from .noise at the trip point, since ngspice's devices are silent in transient. It is below 0.8 mV at every corner, against a trip-point sigma of about 7 mV.
 - Mismatch was run on the DLINE margin (40 seeds a corner), the VI divider (40 seeds at two corners) and the model's 32 copies of the sense amplifier, cell path and load. The program and reset benches run without mismatch.
 - The margin against fuse resistance beyond 10 kOhm is the model's. The transistors were compared with it at 10 kOhm in every CI run, and by hand at 60 kOhm to 80 kOhm at sf_cold and ss_cold, where the model's 0 level was within 9 mV of the transistors' below 64 kOhm and 50 mV high at 79 kOhm, at the edge of the curve (notes/model.md).
+- The standby current with the read clock running, and a read at 110 MHz with READ launched on the edge before, were not run by the project's benches, and no run of either is kept in the project. The two limits of use that name these cases have no bench behind them (design review R28).
 - The crossings of the ranges (slow and cold at VDD 1.32 V, fast and hot at VDD 1.08 V, and the RC corners against the process) were run once by hand before the latest changes of the column controls and the column (notes/crossings.md).
